@@ -9,22 +9,43 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # Each bench runs once per entry, as BENCH or BENCH@N for another N
 RTL_BENCHES := tb_digital tb_digital@192 tb_cosim
 
-.PHONY: all sim test cosim rtl-test unit signoff clean
+.PHONY: all sim test cosim layout rtl-test unit signoff crossings clean
 
-all: cosim
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: cosim layout
 
 # One conversion of +0.5 Vref at typical, on transistors with the logic in Icarus (about 20 minutes)
 sim: cosim
 	signoff sim signoff/adc.toml convert --corner tt
 
 # What CI runs
-test: cosim rtl-test unit signoff
+test: cosim layout rtl-test unit signoff
 
-# Every row at every corner; signoff's own exit status decides, and the open list is printed after it
-signoff: cosim
-	@status=0; signoff run signoff/adc.toml || status=$$?; \
+# Every configuration, whole; signoff's own exit status decides, and the open list is printed after it
+signoff: cosim layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
 	echo; echo "signoff/pending (open rows, parts not built yet):"; cat signoff/pending; \
 	exit $$status
+
+# The first integrator's two drawn cells
+layout: build/layout/ota1.gds build/layout/sc1.gds
+
+build/layout/ota1.gds build/layout/sc1.gds &: layout/integ1.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/integ1.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+
+# Outside CI: each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, and whole conversions at both ends of the input common-mode range
+crossings: cosim layout
+	@mkdir -p build/crossings
+	@for bench in clocks startup settle loop1 loop2 incm convert; do \
+		signoff sim crossings/crossings.toml $$bench | tee build/crossings/$$bench.txt; \
+	done
+	signoff sim crossings/cm_ends.toml convert | tee build/crossings/cm_ends.txt
 
 clean:
 	rm -rf build

@@ -16,9 +16,6 @@ Rinp inp_s vinp 1k
 Vinn inn_s 0 pwl(0 {0.9 + 0.3*vref} 279.2u {0.9 + 0.3*vref} 279.21u {0.9 - 0.3*vref})
 Rinn inn_s vinn 1k
 
-* Loose tolerances cut the time points per clock by 60%. At tt a conversion of +0.5 Vref
-* gave code 1025 with them and 1024 with the default tolerances.
-.options reltol=5e-3 vntol=1e-4 abstol=1e-10
 .tran 2n 537.6u 0 10n
 .save v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)

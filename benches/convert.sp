@@ -9,15 +9,14 @@ Vdd vdd 0 {vdd}
 * start over the 21 us edge: reset clocks at 21 and 22 us, clock 0 at 23 us, done at 279 us
 Vstart start 0 pwl(0 0 20.3u 0 20.301u {vdd} 21.3u {vdd} 21.301u 0)
 
-* +0.5 Vref differential about 0.9 V, 1 kohm a leg
-Vinp inp_s 0 {0.9 + 0.25*vref}
+* +0.5 Vref differential about the input common mode, 1 kohm a leg
+* vicm is 0.9 V unless a run sets it (the common-mode ends are 0.6 and 1.2 V)
+.param vicm = 0.9
+Vinp inp_s 0 {vicm + 0.25*vref}
 Rinp inp_s vinp 1k
-Vinn inn_s 0 {0.9 - 0.25*vref}
+Vinn inn_s 0 {vicm - 0.25*vref}
 Rinn inn_s vinn 1k
 
-* Loose tolerances cut the time points per clock by 60%. At tt a conversion gave code 1025
-* with them and 1024 with the default tolerances.
-.options reltol=5e-3 vntol=1e-4 abstol=1e-10
 .tran 2n 279.6u 0 10n
 .save v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0) v(vdd) v(xcore.rst) v(xcore.o1p) v(xcore.o1n) v(xcore.o2p) v(xcore.o2n) i(vdd)

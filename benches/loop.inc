@@ -2,6 +2,8 @@
 * Vbrkp/Vbrkn (OTA side xp/xn, OTA instance Xdut) and Ibrkp/Ibrkn into the load side, which it names in loadp/loadn.
 * The integrator outputs are o1p/o1n and o2p/o2n in both decks.
 
+.include $ROOT/benches/drivers.inc
+
 .options rshunt=1e12
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -18,27 +20,38 @@ Xbias ibias ib1 ib2 vbpc vbnc vcm vcmi vbcm vdd 0 bias
 
 * Clock runs until 15 us, is held high (p1) to 20.5 us and low (p2) after that.
 * The steps land where the running clock already sits, so the edges stay real.
-* For the .ac, mode freezes the clock at p1 (1) or p2 (2).
-Vmode mode 0 dc 0
-Vckr ckr 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-Bclk clk_s 0 v = v(mode) > 1.5 ? 0 : v(mode) > 0.5 ? {vdd} :
-+ (time < 15.25u ? v(ckr) : time < 20.5u ? {vdd} : time < 20.75u ? v(ckr) : 0)
+* For the .ac, Vfreeze sets the clock to p1 (vdd) or p2 (0). We keep every source here
+* independent, so that source stepping ramps the clock with the supply. A behavioural source
+* switched by a mode input jumps by a full vdd partway through the ramp, which at fast
+* leaves the frozen p1 to ngspice's transient operating point.
+Vckr ckr 0 pulse(0 {vdd} 0 1n 1n 499n 1u 15)
+Vhold hold ckr pwl(0 0 15u 0 15.001u {vdd} 20.5u {vdd} 20.501u 0)
+Vfreeze clk_s hold dc 0
 Rclk clk_s clk 50
 Vrstl rst_l 0 0
 Venl en_l 0 0
 Xclk clk rst_l en_l p1 p1b p1d p1db p2 p2b p2d p2db strobe clk_rst clk_rstb vdd 0 clkgen
 
-* integrators held in reset through the transient, let go for the .ac
-Brst rst 0 v = v(mode) > 0.5 ? 0 : {vdd}
-Brstb rstb 0 v = v(mode) > 0.5 ? {vdd} : 0
-Vd d 0 {vdd}
-Vdb db 0 0
+* d, db, rst and rstb through copies of the converter's own output inverters
+* The integrators are held in reset through the transient and let go for the .ac.
+Vrstn rstn 0 dc 0
+Vrstp rstp 0 dc {vdd}
+Xrst rstn rst vdd 0 rbuf
+Xrstb rstp rstb vdd 0 rbuf
+Vdn dn 0 dc 0
+Vdbn dbn 0 dc {vdd}
+Xd dn d vdd 0 dbit
+Xdb dbn db vdd 0 dbit
 
 * Fixtures for the .ac, open (1e15) during the transient. Each cmfb node is held at its output
-* common mode less the settled offset, which is what the SC-CMFB does at DC, and each summing
-* node at its settled value. They are 10 Mohm rather than 1 Gohm: at fast about 1 nA of
-* leakage reaches these nodes in the frozen p1, and through 1 Gohm the operating point railed
-* the outputs. 10 Mohm moves the loop gains only below about 100 kHz.
+* common mode less the settled offset, which is what the SC-CMFB does at DC. Each summing
+* node is tied to its own output through the settled offset between the two, which closes
+* the differential loop at DC. Tied to fixed voltages, the summing nodes left the outputs to
+* the open-loop gain, and at fast 10 uV between the two held values moved the differential
+* output by 28 mV. The summer outputs float in p1 and are held at their settled values.
+* They are 10 Mohm rather than 1 Gohm: at fast about 1 nA of leakage reaches these nodes in
+* the frozen p1, and through 1 Gohm the operating point railed the outputs. 10 Mohm moves
+* the loop gains only below about 100 kHz.
 Rfx1p o1p fx1p 1e15
 Vfx1p fx1p cmfb1 dc 0
 Rfx1n o1n fx1n 1e15
@@ -48,13 +61,17 @@ Vfx2p fx2p cmfb2 dc 0
 Rfx2n o2n fx2n 1e15
 Vfx2n fx2n cmfb2 dc 0
 Rfx3 g1p fx3 1e15
-Vfx3 fx3 0 0
+Vfx3 fx3 o1p dc 0
 Rfx4 g1n fx4 1e15
-Vfx4 fx4 0 0
+Vfx4 fx4 o1n dc 0
 Rfx5 g2p fx5 1e15
-Vfx5 fx5 0 0
+Vfx5 fx5 o2p dc 0
 Rfx6 g2n fx6 1e15
-Vfx6 fx6 0 0
+Vfx6 fx6 o2n dc 0
+Rfx7 sump fx7 1e15
+Vfx7 fx7 0 dc 0
+Rfx8 sumn fx8 1e15
+Vfx8 fx8 0 dc 0
 
 .tran 2n 25u 0 10n
 
@@ -70,35 +87,66 @@ let cm2 = (v(o2p) + v(o2n))/2
 let off1 = cm1 - v(cmfb1)
 let off2 = cm2 - v(cmfb2)
 let dut_cm = (v(xp) + v(xn))/2 - vsup/2
+let dut_dm = v(xp) - v(xn)
+let sum1p = v(g1p) - v(o1p)
+let sum1n = v(g1n) - v(o1n)
+let sum2p = v(g2p) - v(o2p)
+let sum2n = v(g2n) - v(o2n)
 meas tran cm_err_p1 find dut_cm at=20.4u
+meas tran dm_p1 find dut_dm at=20.4u
 meas tran a1 find off1 at=20.4u
 meas tran a2 find off2 at=20.4u
 meas tran a3 find v(g1p) at=20.4u
 meas tran a4 find v(g1n) at=20.4u
 meas tran a5 find v(g2p) at=20.4u
 meas tran a6 find v(g2n) at=20.4u
+meas tran c3 find sum1p at=20.4u
+meas tran c4 find sum1n at=20.4u
+meas tran c5 find sum2p at=20.4u
+meas tran c6 find sum2n at=20.4u
+meas tran c7 find v(sump) at=20.4u
+meas tran c8 find v(sumn) at=20.4u
 meas tran cm_err_p2 find dut_cm at=24.9u
+meas tran dm_p2 find dut_dm at=24.9u
 meas tran b1 find off1 at=24.9u
 meas tran b2 find off2 at=24.9u
 meas tran b3 find v(g1p) at=24.9u
 meas tran b4 find v(g1n) at=24.9u
 meas tran b5 find v(g2p) at=24.9u
 meas tran b6 find v(g2n) at=24.9u
+meas tran d3 find sum1p at=24.9u
+meas tran d4 find sum1n at=24.9u
+meas tran d5 find sum2p at=24.9u
+meas tran d6 find sum2n at=24.9u
+meas tran d7 find v(sump) at=24.9u
+meas tran d8 find v(sumn) at=24.9u
 let cm_settled_mv = 1000*cm_err_p1
 echo "cm_settled_mv = $&cm_settled_mv"
+
+* nodes that the operating point must share with the settled transient
+set watched = ( o1p o1n o2p o2n cmfb1 cmfb2 g1p g1n g2p g2n )
+foreach node $watched
+  meas tran s1_$node find v($node) at=20.4u
+  meas tran s2_$node find v($node) at=24.9u
+end
+set tran_plot = $curplot
 set vsup = $&vsup
 set fix_a1 = $&a1
 set fix_a2 = $&a2
-set fix_a3 = $&a3
-set fix_a4 = $&a4
-set fix_a5 = $&a5
-set fix_a6 = $&a6
+set fix_c3 = $&c3
+set fix_c4 = $&c4
+set fix_c5 = $&c5
+set fix_c6 = $&c6
+set fix_c7 = $&c7
+set fix_c8 = $&c8
 set fix_b1 = $&b1
 set fix_b2 = $&b2
-set fix_b3 = $&b3
-set fix_b4 = $&b4
-set fix_b5 = $&b5
-set fix_b6 = $&b6
+set fix_d3 = $&d3
+set fix_d4 = $&d4
+set fix_d5 = $&d5
+set fix_d6 = $&d6
+set fix_d7 = $&d7
+set fix_d8 = $&d8
 
 alter rfx1p = 1e7
 alter rfx1n = 1e7
@@ -108,21 +156,37 @@ alter rfx3 = 1e7
 alter rfx4 = 1e7
 alter rfx5 = 1e7
 alter rfx6 = 1e7
+alter rfx7 = 1e7
+alter rfx8 = 1e7
+alter vrstn dc = $vsup
+alter vrstp dc = 0
 
 * p1 frozen: ac1 to ac4
-alter vmode dc = 1
+alter vfreeze dc = $vsup
 alter vfx1p dc = $fix_a1
 alter vfx1n dc = $fix_a1
 alter vfx2p dc = $fix_a2
 alter vfx2n dc = $fix_a2
-alter vfx3 dc = $fix_a3
-alter vfx4 dc = $fix_a4
-alter vfx5 dc = $fix_a5
-alter vfx6 dc = $fix_a6
+alter vfx3 dc = $fix_c3
+alter vfx4 dc = $fix_c4
+alter vfx5 dc = $fix_c5
+alter vfx6 dc = $fix_c6
+alter vfx7 dc = $fix_c7
+alter vfx8 dc = $fix_c8
 op
 let op_cm_mv = 1000*((v(xp) + v(xn))/2 - $vsup/2)
 let op_dm_mv = 1000*(v(xp) - v(xn))
-echo "p1 operating point: output cm $&op_cm_mv mV, dm $&op_dm_mv mV"
+let settled_cm_mv = 1000*{$tran_plot}.cm_err_p1
+let settled_dm_mv = 1000*{$tran_plot}.dm_p1
+let op_dev_p1_mv = 0
+foreach node $watched
+  let dev = 1000*abs(v($node) - {$tran_plot}.s1_$node)
+  if dev > op_dev_p1_mv
+    let op_dev_p1_mv = dev
+  end
+end
+echo "p1 operating point: output cm $&op_cm_mv mV (settled $&settled_cm_mv), dm $&op_dm_mv mV (settled $&settled_dm_mv)"
+echo "op_dev_p1_mv = $&op_dev_p1_mv"
 alter @vbrkp[acmag] = 1
 alter @vbrkn[acmag] = 1
 alter @vbrkn[acphase] = 180
@@ -149,19 +213,31 @@ alter @ibrkp[acmag] = 0
 alter @ibrkn[acmag] = 0
 
 * p2 frozen: ac5 to ac8
-alter vmode dc = 2
+alter vfreeze dc = 0
 alter vfx1p dc = $fix_b1
 alter vfx1n dc = $fix_b1
 alter vfx2p dc = $fix_b2
 alter vfx2n dc = $fix_b2
-alter vfx3 dc = $fix_b3
-alter vfx4 dc = $fix_b4
-alter vfx5 dc = $fix_b5
-alter vfx6 dc = $fix_b6
+alter vfx3 dc = $fix_d3
+alter vfx4 dc = $fix_d4
+alter vfx5 dc = $fix_d5
+alter vfx6 dc = $fix_d6
+alter vfx7 dc = $fix_d7
+alter vfx8 dc = $fix_d8
 op
 let op_cm_mv = 1000*((v(xp) + v(xn))/2 - $vsup/2)
 let op_dm_mv = 1000*(v(xp) - v(xn))
-echo "p2 operating point: output cm $&op_cm_mv mV, dm $&op_dm_mv mV"
+let settled_cm_mv = 1000*{$tran_plot}.cm_err_p2
+let settled_dm_mv = 1000*{$tran_plot}.dm_p2
+let op_dev_p2_mv = 0
+foreach node $watched
+  let dev = 1000*abs(v($node) - {$tran_plot}.s2_$node)
+  if dev > op_dev_p2_mv
+    let op_dev_p2_mv = dev
+  end
+end
+echo "p2 operating point: output cm $&op_cm_mv mV (settled $&settled_cm_mv), dm $&op_dm_mv mV (settled $&settled_dm_mv)"
+echo "op_dev_p2_mv = $&op_dev_p2_mv"
 
 * headroom of the OTA under test: |Vds| against Vdsat of its tail, pair, sinks and cascodes
 let op_p = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8[vds])

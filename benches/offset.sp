@@ -1,6 +1,7 @@
 offset: first integrator's input-referred offset, input at zero, d alternating from the bench
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
+.include $ROOT/benches/drivers.inc
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -22,9 +23,12 @@ Rinp inp_s vinp 1k
 Vinn inn_s 0 0.9
 Rinn inn_s vinn 1k
 
-* d = +1, -1, +1, ... from clock 0, changing 10 ns after each strobe time
-Vd d 0 pulse({vdd} 0 16.51u 1n 1n 999n 2u)
-Vdb db 0 pulse(0 {vdd} 16.51u 1n 1n 999n 2u)
+* d = +1, -1, +1, ... from clock 0, changing 10 ns after each strobe time, through copies of
+* the comparator's output inverters
+Vdn dn 0 pulse(0 {vdd} 16.51u 1n 1n 999n 2u)
+Vdbn dbn 0 pulse({vdd} 0 16.51u 1n 1n 999n 2u)
+Xdd dn d vdd 0 dbit
+Xddb dbn db vdd 0 dbit
 
 * first integrator with its real load: second integrator, summer and comparator
 Xbias ibias ib1 ib2 vbpc vbnc vcm vcmi vbcm vdd 0 bias

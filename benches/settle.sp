@@ -1,6 +1,15 @@
 settle: first integrator's largest step, u = +0.66 Vref with d = -1
+* The first integrator's own configuration lists only ota1 and sc1, so the deck brings the
+* other six blocks itself; where they are listed cells, signoff uses its own copies.
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/clkgen.spice
+.include $ROOT/spice/ota2.spice
+.include $ROOT/spice/sc2.spice
+.include $ROOT/spice/summer.spice
+.include $ROOT/spice/comp.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
+.include $ROOT/benches/drivers.inc
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
@@ -11,14 +20,18 @@ Vrefn refn_s 0 {0.9 - vref/2}
 Rrefn refn_s refn 10
 
 * 1 MHz clock whose low half in clock 0 is stretched to 5 us, so p2 reaches its settled value
-Vclkr clk_r 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-Bclk clk_s 0 v = time < 10.5u ? v(clk_r) : 0
+* Reset lasts 20 clocks, because at slow the SC-CMFB needs about 15 us to bring the outputs
+* down from the operating point.
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u 21)
 Rclk clk_s clk 50
 
-Vrstl rst_l 0 pwl(0 {vdd} 10.003u {vdd} 10.004u 0)
+Vrstl rst_l 0 pwl(0 {vdd} 20.003u {vdd} 20.004u 0)
 Ven en_l 0 0
-Vd d 0 0
-Vdb db 0 {vdd}
+* d = -1 through copies of the comparator's output inverters
+Vdn dn 0 {vdd}
+Vdbn dbn 0 0
+Xdd dn d vdd 0 dbit
+Xddb dbn db vdd 0 dbit
 
 Vinp inp_s 0 {0.9 + 0.33*vref}
 Rinp inp_s vinp 1k
@@ -34,28 +47,34 @@ Xint2 o1p o1n vcm vcmi vbcm rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
 Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
-.tran 1n 15.45u 0 5n
-.save v(vdd) v(p2) v(o1p) v(o1n) v(refp) v(refn) v(vinp) v(vinn)
+.tran 1n 25.45u 0 5n
+.save v(vdd) v(p2) v(rst) v(o1p) v(o1n) v(refp) v(refn) v(vinp) v(vinn)
 
 .control
 run
 let v1 = v(o1p) - v(o1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
-meas tran t_open when v(p2)=$&half rise=1 from=10.4u
+meas tran t_open when v(p2)=$&half rise=1 from=20.4u
 let t_check = t_open + 400n
-meas tran v1_before find v1 at=10.45u
+meas tran v1_before find v1 at=20.45u
 meas tran v1_check find v1 at=$&t_check
-meas tran v1_settled find v1 at=15.4u
+meas tran v1_settled find v1 at=25.4u
 let step_v = v1_settled - v1_before
 let err_pct = 100*abs(v1_check - v1_settled)/abs(step_v)
 let vrefd = v(refp) - v(refn)
 let ud = v(vinp) - v(vinn)
-meas tran vref_bench find vrefd at=10.45u
-meas tran u_bench find ud at=10.45u
+meas tran vref_bench find vrefd at=20.45u
+meas tran u_bench find ud at=20.45u
 let ideal_v = (u_bench + vref_bench)/3
 let static_pct = 100*abs(step_v - ideal_v)/ideal_v
 let step_mv = 1000*step_v
+let cm1 = (v(o1p) + v(o1n))/2
+meas tran out_cm find cm1 at=20.45u
+let out_cm_err_mv = 1000*(out_cm - vsup/2)
+meas tran rst_at_check find v(rst) at=$&t_check
+echo "out_cm_err_mv = $&out_cm_err_mv"
+echo "rst_at_check_v = $&rst_at_check"
 echo "step_mv = $&step_mv"
 echo "static_err_pct = $&static_pct"
 echo "err_pct = $&err_pct"

@@ -35,12 +35,4 @@ XM11 sourcep ib1 vdda vdda sky130_fd_pr__pfet_01v8 w=96 l=4 nf=12 ad=13.92 as=16
 XM12 outn vbpc sourcen vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 XM13 outp vbpc sourcep vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
 
-* wiring
-Cw_mirror mirror vssa 2f
-Cw_tail tail vssa 10f
-Cw_foldn foldn vssa 5f
-Cw_foldp foldp vssa 5f
-Cw_sourcen sourcen vssa 3f
-Cw_sourcep sourcep vssa 3f
-
 .ends ota1

@@ -3,10 +3,11 @@
 + vgp vgn outp outn cmfb vdda vssa
 
 * Cs1 = 1.0 pF and Ci1 = 3.0 pF a side, in 0.5 pF units (15.8 um square) for a common-centroid array
-XCs1p1 bp tp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCs1p2 bp tp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCs1n1 bn tn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCs1n2 bn tn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* summing-side plates on the MIM top plate, away from the substrate
+XCs1p1 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCs1p2 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCs1n1 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCs1n2 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCi1p1 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCi1p2 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCi1p3 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -27,32 +28,30 @@ XMipp vinp p1db bp vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 
 XMinn vinn p1d bn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMipn vinn p1db bn vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* top plates to vcmi, p1
-* plain NMOS at 0.25 V, 500 ohm at slow_cold; kept small for low charge injection
-XMtp tp p1 vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtn tn p1 vcmi vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* top plates shorted to each other, and to nothing else, in p1
+* Only the differential input charge is sampled, so the summing nodes stay at vcmi whatever
+* the input common mode. The shorted node sits at vcmi + Vin,cm - 0.9 V, from -0.06 to 0.57 V.
+XMts tp p1 tn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * top plates to the summing nodes, p2
 XMsp tp p2 vgp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsn tn p2 vgn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference select: hi = p2d.d.rstb, lo = p2d.db.rstb
-* rst holds both off, so refp never reaches the reset integrator
+* reference select: hi = p2d.d, lo = p2d.db
+* Reset p2 runs like any other, with d preset to 1 and Ci1 held cleared. The bottom plates
+* then sit at refp and refn, whose sum is 1.8 V in every p2, so the shorted top node gets
+* back the common-mode charge it carries in operation.
 XMah1 nah1 p2d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMah2 nah1 d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMah3 nah1 rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMah4 nah1 p2d sah1 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMah5 sah1 d sah2 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMah6 sah2 rstb vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMah4 nah1 p2d sah1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMah5 sah1 d vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMah7 selhi nah1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMah8 selhi nah1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMal1 nal1 p2d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMal2 nal1 db vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMal3 nal1 rstb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMal4 nal1 p2d sal1 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMal5 sal1 db sal2 vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMal6 sal2 rstb vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMal4 nal1 p2d sal1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMal5 sal1 db vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMal7 sello nal1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMal8 sello nal1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -96,22 +95,4 @@ XMc7p vbcm p2b crpr vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 XMc8n vbcm p2 crnr vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc8p vbcm p2b crnr vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wiring
-Cw_bp bp vssa 10f
-Cw_bn bn vssa 10f
-Cw_tp tp vssa 8f
-Cw_tn tn vssa 8f
-Cw_vgp vgp vssa 8f
-Cw_vgn vgn vssa 8f
-Cw_outp outp vssa 10f
-Cw_outn outn vssa 10f
-Cw_cmfb cmfb vssa 5f
-Cw_crpl crpl vssa 2f
-Cw_crnl crnl vssa 2f
-Cw_crpr crpr vssa 2f
-Cw_crnr crnr vssa 2f
-Cw_selhi selhi vssa 5f
-Cw_sello sello vssa 5f
-Cw_nah1 nah1 vssa 5f
-Cw_nal1 nal1 vssa 5f
 .ends sc1

@@ -9,8 +9,9 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # Each bench runs once per entry, as BENCH or BENCH@N for another N
 RTL_BENCHES := tb_digital tb_digital@192 tb_cosim
 
-.PHONY: all sim test cosim layout rtl-test unit signoff crossings clean
+.PHONY: all sim test cosim layout pictures rtl-test unit signoff crossings clean
 
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -37,6 +38,11 @@ layout: build/layout/ota1.gds build/layout/sc1.gds
 build/layout/ota1.gds build/layout/sc1.gds &: layout/integ1.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/integ1.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+
+# Pictures of the drawn cells for the design notes (committed as doc/ota1.png and doc/sc1.png)
+pictures: layout
+	$(PYTHON_EXE) layout/plot_gds.py build/layout/ota1.gds doc/ota1.png 900 500
+	$(PYTHON_EXE) layout/plot_gds.py build/layout/sc1.gds doc/sc1.png 800 800
 
 # Outside CI: each block's shortest bench at the crossings of the supply, temperature and
 # passive ranges, and whole conversions at both ends of the input common-mode range

@@ -16,7 +16,8 @@ Rinp inp_s vinp 1k
 Vinn inn_s 0 pwl(0 {0.9 + 0.3*vref} 279.2u {0.9 + 0.3*vref} 279.21u {0.9 - 0.3*vref})
 Rinn inn_s vinn 1k
 
-.tran 2n 537.6u 0 10n
+* ngspice's default tolerances: at reltol = 5e-3 the code moved by 5 LSB
+.tran 2n 537.6u 0 50n
 .save v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)
 

@@ -13,9 +13,10 @@ Rrefn refn_s refn 10
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
 
-* reset until the 20 us edge, then clock 0 starts; no strobe
-* The SC-CMFB takes 10 to 15 us to bring the output common mode from the operating point.
-Vrstl rst_l 0 pwl(0 {vdd} 20.003u {vdd} 20.004u 0)
+* reset until the 30 us edge, then clock 0 starts; no strobe
+* From the operating point the SC-CMFB takes up to 25 us (fast, hot, 1.71 V) to bring the
+* output common mode to vcm.
+Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0)
 Ven en_l 0 0
 
 * +0.5 Vref about the common mode vicm, 1 kohm a leg
@@ -27,8 +28,8 @@ Rinn inn_s vinn 1k
 
 * d = +1, +1, +1, -1, ... from clock 0, so that V1 comes back to zero every fourth clock
 * at +0.5 Vref; each bit changes 10 ns after its strobe time
-Vdn dn 0 pulse(0 {vdd} 22.51u 1n 1n 999n 4u)
-Vdbn dbn 0 pulse({vdd} 0 22.51u 1n 1n 999n 4u)
+Vdn dn 0 pulse(0 {vdd} 32.51u 1n 1n 999n 4u)
+Vdbn dbn 0 pulse({vdd} 0 32.51u 1n 1n 999n 4u)
 Xdd dn d vdd 0 dbit
 Xddb dbn db vdd 0 dbit
 
@@ -43,7 +44,7 @@ Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
 .csparam vref_cs = {vref}
-.tran 2n 36.4u 0 10n
+.tran 2n 46.4u 0 10n
 .save v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi)
 
 .control
@@ -55,9 +56,9 @@ foreach cm 0.9 0.6 1.2
   run
   let v1 = v(o1p) - v(o1n)
   let vg = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
-  meas tran v1_first find v1 at=20.3u
-  meas tran v1_last find v1 at=36.3u
-  meas tran vg_cm find vg at=36.3u
+  meas tran v1_first find v1 at=30.3u
+  meas tran v1_last find v1 at=46.3u
+  meas tran vg_cm find vg at=46.3u
   let u_err = (v1_last - v1_first)*3/16
   let vg_mv = 1000*vg_cm
   if $cm = 0.9

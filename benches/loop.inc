@@ -18,14 +18,16 @@ Vinn inn_s 0 0.9
 Rinn inn_s vinn 1k
 Xbias ibias ib1 ib2 vbpc vbnc vcm vcmi vbcm vdd 0 bias
 
-* Clock runs until 15 us, is held high (p1) to 20.5 us and low (p2) after that.
+* Clock runs until 30 us, is held high (p1) to 35.5 us and low (p2) after that. Thirty clocks,
+* because from the operating point the SC-CMFB needs up to 25 us (fast, hot, 1.71 V) to bring
+* the outputs down to vcm.
 * The steps land where the running clock already sits, so the edges stay real.
 * For the .ac, Vfreeze sets the clock to p1 (vdd) or p2 (0). We keep every source here
 * independent, so that source stepping ramps the clock with the supply. A behavioural source
 * switched by a mode input jumps by a full vdd partway through the ramp, which at fast
 * leaves the frozen p1 to ngspice's transient operating point.
-Vckr ckr 0 pulse(0 {vdd} 0 1n 1n 499n 1u 15)
-Vhold hold ckr pwl(0 0 15u 0 15.001u {vdd} 20.5u {vdd} 20.501u 0)
+Vckr ckr 0 pulse(0 {vdd} 0 1n 1n 499n 1u 30)
+Vhold hold ckr pwl(0 0 30u 0 30.001u {vdd} 35.5u {vdd} 35.501u 0)
 Vfreeze clk_s hold dc 0
 Rclk clk_s clk 50
 Vrstl rst_l 0 0
@@ -73,7 +75,7 @@ Vfx7 fx7 0 dc 0
 Rfx8 sumn fx8 1e15
 Vfx8 fx8 0 dc 0
 
-.tran 2n 25u 0 10n
+.tran 2n 40u 0 10n
 
 .control
 save all
@@ -81,7 +83,7 @@ run
 meas tran vsup find v(vdd) at=1u
 let out_cm = (v(xp) + v(xn))/2 - vsup/2
 
-* settled values with p1 held (20.4 us) and p2 held (24.9 us)
+* settled values with p1 held (35.4 us) and p2 held (39.9 us)
 let cm1 = (v(o1p) + v(o1n))/2
 let cm2 = (v(o2p) + v(o2n))/2
 let off1 = cm1 - v(cmfb1)
@@ -92,42 +94,42 @@ let sum1p = v(g1p) - v(o1p)
 let sum1n = v(g1n) - v(o1n)
 let sum2p = v(g2p) - v(o2p)
 let sum2n = v(g2n) - v(o2n)
-meas tran cm_err_p1 find dut_cm at=20.4u
-meas tran dm_p1 find dut_dm at=20.4u
-meas tran a1 find off1 at=20.4u
-meas tran a2 find off2 at=20.4u
-meas tran a3 find v(g1p) at=20.4u
-meas tran a4 find v(g1n) at=20.4u
-meas tran a5 find v(g2p) at=20.4u
-meas tran a6 find v(g2n) at=20.4u
-meas tran c3 find sum1p at=20.4u
-meas tran c4 find sum1n at=20.4u
-meas tran c5 find sum2p at=20.4u
-meas tran c6 find sum2n at=20.4u
-meas tran c7 find v(sump) at=20.4u
-meas tran c8 find v(sumn) at=20.4u
-meas tran cm_err_p2 find dut_cm at=24.9u
-meas tran dm_p2 find dut_dm at=24.9u
-meas tran b1 find off1 at=24.9u
-meas tran b2 find off2 at=24.9u
-meas tran b3 find v(g1p) at=24.9u
-meas tran b4 find v(g1n) at=24.9u
-meas tran b5 find v(g2p) at=24.9u
-meas tran b6 find v(g2n) at=24.9u
-meas tran d3 find sum1p at=24.9u
-meas tran d4 find sum1n at=24.9u
-meas tran d5 find sum2p at=24.9u
-meas tran d6 find sum2n at=24.9u
-meas tran d7 find v(sump) at=24.9u
-meas tran d8 find v(sumn) at=24.9u
+meas tran cm_err_p1 find dut_cm at=35.4u
+meas tran dm_p1 find dut_dm at=35.4u
+meas tran a1 find off1 at=35.4u
+meas tran a2 find off2 at=35.4u
+meas tran a3 find v(g1p) at=35.4u
+meas tran a4 find v(g1n) at=35.4u
+meas tran a5 find v(g2p) at=35.4u
+meas tran a6 find v(g2n) at=35.4u
+meas tran c3 find sum1p at=35.4u
+meas tran c4 find sum1n at=35.4u
+meas tran c5 find sum2p at=35.4u
+meas tran c6 find sum2n at=35.4u
+meas tran c7 find v(sump) at=35.4u
+meas tran c8 find v(sumn) at=35.4u
+meas tran cm_err_p2 find dut_cm at=39.9u
+meas tran dm_p2 find dut_dm at=39.9u
+meas tran b1 find off1 at=39.9u
+meas tran b2 find off2 at=39.9u
+meas tran b3 find v(g1p) at=39.9u
+meas tran b4 find v(g1n) at=39.9u
+meas tran b5 find v(g2p) at=39.9u
+meas tran b6 find v(g2n) at=39.9u
+meas tran d3 find sum1p at=39.9u
+meas tran d4 find sum1n at=39.9u
+meas tran d5 find sum2p at=39.9u
+meas tran d6 find sum2n at=39.9u
+meas tran d7 find v(sump) at=39.9u
+meas tran d8 find v(sumn) at=39.9u
 let cm_settled_mv = 1000*cm_err_p1
 echo "cm_settled_mv = $&cm_settled_mv"
 
 * nodes that the operating point must share with the settled transient
 set watched = ( o1p o1n o2p o2n cmfb1 cmfb2 g1p g1n g2p g2n )
 foreach node $watched
-  meas tran s1_$node find v($node) at=20.4u
-  meas tran s2_$node find v($node) at=24.9u
+  meas tran s1_$node find v($node) at=35.4u
+  meas tran s2_$node find v($node) at=39.9u
 end
 set tran_plot = $curplot
 set vsup = $&vsup
@@ -239,25 +241,20 @@ end
 echo "p2 operating point: output cm $&op_cm_mv mV (settled $&settled_cm_mv), dm $&op_dm_mv mV (settled $&settled_dm_mv)"
 echo "op_dev_p2_mv = $&op_dev_p2_mv"
 
-* headroom of the OTA under test: |Vds| against Vdsat of its tail, pair, sinks and cascodes
-let op_p = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8[vds])
-let op_q = abs(@m.xdut.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-echo "op tail: vds $&op_p V, vdsat $&op_q V"
-let op_p = abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vds])
-let op_q = abs(@m.xdut.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-echo "op input pair: vds $&op_p V, vdsat $&op_q V"
-let op_p = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vds])
-let op_q = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8[vdsat])
-echo "op sink: vds $&op_p V, vdsat $&op_q V"
-let op_p = abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vds])
-let op_q = abs(@m.xdut.xm8.msky130_fd_pr__nfet_01v8[vdsat])
-echo "op nmos cascode: vds $&op_p V, vdsat $&op_q V"
-let op_p = abs(@m.xdut.xm10.msky130_fd_pr__pfet_01v8[vds])
-let op_q = abs(@m.xdut.xm10.msky130_fd_pr__pfet_01v8[vdsat])
-echo "op top source: vds $&op_p V, vdsat $&op_q V"
-let op_p = abs(@m.xdut.xm12.msky130_fd_pr__pfet_01v8[vds])
-let op_q = abs(@m.xdut.xm12.msky130_fd_pr__pfet_01v8[vdsat])
-echo "op pmos cascode: vds $&op_p V, vdsat $&op_q V"
+* headroom of the OTA under test, |Vds| of its tail, pair, sinks and cascodes from node
+* voltages, because the drawn OTA1's extracted devices carry other names
+let op_p = $vsup - v(xdut.tail)
+echo "op tail: vds $&op_p V"
+let op_p = v(xdut.tail) - v(xdut.foldn)
+echo "op input pair: vds $&op_p V"
+let op_p = v(xdut.foldn)
+echo "op sink: vds $&op_p V"
+let op_p = v(xn) - v(xdut.foldn)
+echo "op nmos cascode: vds $&op_p V"
+let op_p = $vsup - v(xdut.sourcen)
+echo "op top source: vds $&op_p V"
+let op_p = v(xdut.sourcen) - v(xn)
+echo "op pmos cascode: vds $&op_p V"
 alter @vbrkp[acmag] = 1
 alter @vbrkn[acmag] = 1
 alter @vbrkn[acphase] = 180

@@ -20,12 +20,12 @@ Vrefn refn_s 0 {0.9 - vref/2}
 Rrefn refn_s refn 10
 
 * 1 MHz clock whose low half in clock 0 is stretched to 5 us, so p2 reaches its settled value
-* Reset lasts 20 clocks, because at slow the SC-CMFB needs about 15 us to bring the outputs
-* down from the operating point.
-Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u 21)
+* Reset lasts 30 clocks, because from the operating point the SC-CMFB needs up to 25 us
+* (fast, hot, 1.71 V) to bring the outputs down to vcm.
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u 31)
 Rclk clk_s clk 50
 
-Vrstl rst_l 0 pwl(0 {vdd} 20.003u {vdd} 20.004u 0)
+Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0)
 Ven en_l 0 0
 * d = -1 through copies of the comparator's output inverters
 Vdn dn 0 {vdd}
@@ -47,7 +47,7 @@ Xint2 o1p o1n vcm vcmi vbcm rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
 Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
-.tran 1n 25.45u 0 5n
+.tran 1n 35.45u 0 5n
 .save v(vdd) v(p2) v(rst) v(o1p) v(o1n) v(refp) v(refn) v(vinp) v(vinn)
 
 .control
@@ -55,22 +55,22 @@ run
 let v1 = v(o1p) - v(o1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
-meas tran t_open when v(p2)=$&half rise=1 from=20.4u
+meas tran t_open when v(p2)=$&half rise=1 from=30.4u
 let t_check = t_open + 400n
-meas tran v1_before find v1 at=20.45u
+meas tran v1_before find v1 at=30.45u
 meas tran v1_check find v1 at=$&t_check
-meas tran v1_settled find v1 at=25.4u
+meas tran v1_settled find v1 at=35.4u
 let step_v = v1_settled - v1_before
 let err_pct = 100*abs(v1_check - v1_settled)/abs(step_v)
 let vrefd = v(refp) - v(refn)
 let ud = v(vinp) - v(vinn)
-meas tran vref_bench find vrefd at=20.45u
-meas tran u_bench find ud at=20.45u
+meas tran vref_bench find vrefd at=30.45u
+meas tran u_bench find ud at=30.45u
 let ideal_v = (u_bench + vref_bench)/3
 let static_pct = 100*abs(step_v - ideal_v)/ideal_v
 let step_mv = 1000*step_v
 let cm1 = (v(o1p) + v(o1n))/2
-meas tran out_cm find cm1 at=20.45u
+meas tran out_cm find cm1 at=30.45u
 let out_cm_err_mv = 1000*(out_cm - vsup/2)
 meas tran rst_at_check find v(rst) at=$&t_check
 echo "out_cm_err_mv = $&out_cm_err_mv"

@@ -3,8 +3,10 @@ Design review
 
 The plan was broken before any circuit was drawn, by working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, the
-CPU time of the longest run). A second reading of the plan added the cases S1 and S2.
-Each row below names the failing case, how bad it is, what was done, and the test or run
+CPU time of the longest run). A second reading of the plan added the cases S1 and S2, and
+the review of the plan's second revision (input common mode, the model inside convert, the
+drawn integrator, the CI budget) added C1 to C5. P1 to P5 are repairs found after the first
+converter ran. Each row below names the failing case, how bad it is, what was done, and the test or run
 that now covers it. A run named ``signoff sim BENCH`` means ``signoff sim signoff/adc.toml
 BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as well.
 
@@ -19,7 +21,7 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - Covered by
    * - R1
      - A pfet_01v8 input pair with its gates at vdda/2 needs about 2.07 V on its source at
-       slow_cold (|Vth| near 1.2 V), so no transistor row can pass on a 1.71 V supply.
+       slow_cold (Vth near -1.2 V), so no transistor row can pass on a 1.71 V supply.
      - serious
      - The pair sits at its own input common mode vcmi = vdda/7. Top plates go to vcmi
        through plain NMOS switches and the outputs stay at vdda/2.
@@ -29,11 +31,13 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - Reset that shorts Cs1 and Ci1 while p2 and the preset bit keep refp connected pulls
        about 125 uA out of OTA1, so V1 starts clock 0 saturated (4 to 12 LSB).
      - serious
-     - rst clears Ci1 and Ci2 only (summing nodes to vcmi, outputs shorted) and gates the
-       reference switches off. The phases keep running and clkgen releases rst at the
-       start of p1 of clock 0.
+     - rst clears Ci1 and Ci2 only (summing nodes to vcmi, outputs shorted) and nothing
+       shorts Cs1, so refp reaches the reset integrator only as charge into clamped summing
+       nodes. The phases keep running and clkgen releases rst at the start of p1 of clock 0.
+       The first cut also gated the reference switches off in reset; since C1 a reset p2
+       runs with d = +1, so that it restores the top plates' common-mode charge.
      - convert prints v1_start_mv and v2_start_mv; alternate (the reset_memory row); the
-       clocks bench's reset_release row.
+       clocks bench's reset_release row; the offset bench's reset_start row.
    * - R3
      - With only clk and d into d_cosim, Icarus starts the sequencer at X and rst_l and
        en_l reach clkgen at an undefined level.
@@ -102,10 +106,10 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - The summing nodes settle to vcmi + 0.9 V - Vin,cm. A tap whose common mode is 0.70 V
        lifts OTA1's inputs by 0.2 V and leaves its tail about 60 mV at slow_cold.
      - serious
-     - The allowed input common mode is stated as a port requirement (0.9 V +- 50 mV,
-       the reference's). Wider taps need a common-mode cancelling front end, which is not
-       built yet.
-     - *open*: convert at both ends of the range at slow_cold is pending.
+     - Fixed as C1: the input common mode may lie from 0.6 V to 1.2 V, and sc1 samples only
+       the differential charge, so the summing nodes stay at vcmi.
+     - The input_cm_low and input_cm_high rows (incm bench, every corner); whole conversions
+       at 0.6 V and 1.2 V at every corner in ``make crossings``.
    * - S2
      - How long the code stays valid and what start does during a conversion were
        undefined.
@@ -114,3 +118,80 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        busy restarts the conversion with a fresh reset; a start on the done clock gives
        back-to-back conversions.
      - ``tests/rtl/tb_digital.sv`` (held result, restart, back-to-back).
+   * - C1
+     - A common-mode-insensitive sc1 with a separate reference capacitor puts OTA1's offset
+       on the summing nodes twice, 2.0 mV sigma against the 1.0 mV budget, and mean plus
+       3 sigma near 6.3 mV against the 5 mV row.
+     - serious
+     - One capacitor samples the input and the reference. In p1 the two top plates of Cs1
+       are shorted to each other and to nothing else, and a reset p2 (d = +1, summing nodes
+       at vcmi) restores their common-mode charge.
+     - offset row (20 seeds at typical); input_cm_low and input_cm_high rows;
+       ``make crossings``.
+   * - C2
+     - A separate reference capacitor makes the code depend on Cs/Cr, 1 LSB per 0.1% of
+       mismatch at 0.5 Vref, and raises the noise to 17 to 19 uV at 125 C.
+     - moderate
+     - As C1, so the code stays a ratio of one capacitor's charges.
+     - code_error row; the model_agreement and noise rows once the model lands (pending).
+   * - C3
+     - The CI budget with characterisation in two benches, the flow, layout checks, faults
+       and extracted netlists reaches 3.7 to 5.2 core-hours, over 120 minutes on 2 cores. A
+       model fault on a conversion row adds 85 to 130 core-minutes.
+     - serious
+     - Faults sit on cheap rows: the circuit fault (bias_cascode_gate) on settle at slow,
+       the layout fault (ci_row_unconnected) on integ1's LVS. The model fault goes on inl
+       or noise and the logic fault on the logic bench when those land. CPU time of each
+       bench is recorded.
+     - CI log; the README's time table.
+   * - C4
+     - With the model inside the convert command, a failing characterisation voids err_lsb
+       and power_mw at that corner.
+     - moderate
+     - The model bench proves characterisation and model at every corner before convert
+       takes them on. Not built yet.
+     - *open*: model and model_agreement in the pending list.
+   * - C5
+     - signoff/integ1.toml lists only ota1 and sc1, so a settle deck that relies on listed
+       cells leaves the other six blocks undefined.
+     - moderate
+     - The settle deck includes the other six schematics itself. Where they are listed
+       cells (signoff/adc.toml), signoff uses its own copies.
+     - settling row of signoff/integ1.toml, on the extracted integrator.
+   * - P1
+     - At slow and fast the loop benches' frozen-phase operating points converged only
+       through ngspice's transient fallback, so the phase margins rested on an unsettled
+       point (118 mV of differential output at fast).
+     - moderate
+     - Independent sources replace the behavioural clock and reset, so source stepping
+       completes. Each summing node is tied to its own output through the settled offset.
+       The bench prints how far each operating point sits from the settled transient.
+     - loop1 and loop2 at every corner (op_dev_p1_mv, op_dev_p2_mv).
+   * - P2
+     - offset, settle and the loop benches drove d, db and rst from ideal sources.
+     - moderate
+     - They now drive them through copies of the comparator's d/db inverters and clkgen's
+       rst/rstb inverters.
+     - offset, settle, incm, loop1 and loop2.
+   * - P3
+     - convert and alternate ran at reltol 5e-3. At the default tolerances the codes at tt,
+       slow and fast were all 1024, against 1019 at tt with the loose ones, so the loose
+       tolerances moved the code by 5 LSB.
+     - moderate
+     - Both benches run at the default tolerances.
+     - convert at every corner; the tolerance runs recorded in the design notes.
+   * - P4
+     - The keeper fault in clkgen's reset latch showed up only in 2 of 20 mismatch samples,
+       so a row at nominal devices cannot see it come back.
+     - moderate
+     - A row on V1 at the start of clock 0 in each of the offset bench's 20 samples.
+     - reset_start row (every sample within 20 mV).
+   * - P5
+     - With the first integrator drawn, settle at slow found the outputs still 0.35 V above
+       vcm at the step, because the SC-CMFB needs 10 to 15 us there to pull them down from
+       the operating point, and the result then depended on stray capacitance on cmfb.
+     - moderate
+     - settle and incm reset for 30 us and the loop benches clock for 30 us before they
+       measure, which covers the slowest start found (fast, hot, 1.71 V), and settle prints
+       the output common mode at the step.
+     - settle (out_cm_err_mv), incm.

@@ -1,8 +1,7 @@
-# Picture of a drawn cell in the kit's layer colours: $PYTHON_EXE layout/plot_gds.py CELL.gds CELL.png [x1,y1,x2,y2]
+# Picture of a drawn cell in the kit's layer colours: $PYTHON_EXE layout/plot_gds.py CELL.gds CELL.png [width height]
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -12,9 +11,5 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.max_hier()
 view.zoom_fit()
 
-# optional window in um
-if len(sys.argv) > 3:
-    x1, y1, x2, y2 = (float(v) for v in sys.argv[3].split(","))
-    view.zoom_box(db.DBox(x1, y1, x2, y2))
-
-view.save_image(png, 2400, 1400)
+width, height = (int(v) for v in sys.argv[3:5]) if len(sys.argv) > 4 else (900, 900)
+view.save_image(png, width, height)

@@ -60,3 +60,59 @@ itself: the reset source was a PWL with a separate DC value, and under the simul
 that signoff sets the operating point took the PWL's value, so the integrator stayed in
 reset. rst now comes from a behavioural source that follows the bench's mode, and the
 fixtures are 10 Mohm, which moves the loop gains only below about 100 kHz.
+
+## Loop-bench operating point fell through to the transient operating point
+
+At fast, the frozen-p1 operating point of the loop benches failed Newton and gmin stepping
+in the clock generator's p1 state. Source stepping failed as well, because the behavioural
+clock and reset sources were switched by a mode input and jumped by a full vdd partway
+through the ramp. ngspice's transient operating point then stopped short of the settled
+state (output common mode 98 mV against 16 mV, 44 mV differential). The benches now use
+independent sources, with d, db, rst and rstb through copies of the converter's output
+inverters, so source stepping completes. Each summing node is tied to its own output
+through the settled offset, because fixed summing-node voltages left the differential output
+to the open-loop gain. Each bench prints how far its operating points sit from the settled
+transient.
+
+## Loose simulator tolerances moved the code by 5 LSB
+
+convert and alternate ran at reltol = 5e-3 to save time. After the change to sc1's top
+plates, convert at tt gave code 1019 with those tolerances and 1024 with ngspice's defaults,
+and the defaults gave 1024 at slow and fast too. The loose tolerances had hidden an error of
+several LSB that moved with small changes of the circuit. Both benches now run at the default
+tolerances, which roughly doubles their CPU time (11 to 14 minutes a conversion).
+
+## Summing nodes followed the outputs out of a slow common-mode start
+
+The first run of the incm bench at fast, hot and 1.71 V put the summing nodes 0.45 V below
+vcmi and gave a shift of 38 LSB at 0.6 V input common mode. The bench released reset at
+15 us, while the SC-CMFB was still pulling the outputs down from 1.7 V, where the operating
+point had left them. With Cs1's top plates floating, nothing brings the summing nodes back
+to vcmi after reset, so they followed the outputs down through Ci1, and at 0.6 V the shorted
+top node went below ground. Run with a 35 us reset, the same deck kept the summing nodes
+within 1 mV of vcmi over its 16 clocks. settle and incm now reset for 30 us and the loop
+benches clock for 30 us before they freeze, which covers the slowest case found (about 25 us
+at fast, hot and 1.71 V), and settle prints the output common mode at its step. From a supply
+ramp the common mode comes up faster (the startup bench finds it within 17 mV of vcm after
+20 us even at fast, hot and 1.71 V); the slow case is the operating point that ngspice finds
+with cmfb floating.
+
+## Drawn OTA failed settle at slow
+
+With ota1 extracted, settle at slow gave no step at all in some runs and 0.014 to 0.049% in
+others. The outputs were still 0.35 V above vcm at the step, for the same reason as above,
+and the result then hung on the stray capacitance on cmfb (scaling it by 0.8 or 1.2 flipped
+the outcome). In one of the runs without a step, rst also rose again right after p1 of
+clock 0, which we could not explain and have not seen since. The reset now lasts 30 us,
+after which the output common mode is within about 2 mV of vcm and the drawn integrator
+settles to 0.0004%, and the bench prints rst at its check time (rst_at_check_v), so a repeat
+of that reset would show.
+
+## MIM contact under a via4
+
+Magic's hierarchical DRC refuses a via4 on top of the capacitor's top-plate contact, which
+the generator draws over the whole unit. The layout keeps that contact to the east 5% of each
+unit and lands the via4s on a small met4 bar that is the same in every unit. The extraction
+still counts about 8 fF a unit of coupling from that met4 to the bottom plate, which the
+capacitor layer really shields, so Cs1 and Ci1 each extract about 1.6% large while their
+ratio stays put.

@@ -27,59 +27,44 @@ quantizer runs 256 clocks at 1 MHz after two reset clocks, and a cascade-of-inte
 
 ## Results
 
-Every figure below is from the schematic netlists with estimated wire capacitance, made by
-`signoff sim signoff/adc.toml BENCH` over the four corners (tt; slow: ss, 1.71 V, 125 C;
-fast: ff, 1.89 V, -40 C; slow_cold: ss, 1.71 V, -40 C). No block is drawn yet, so no figure
-comes from an extracted layout, and no figure comes from the model, which is not built yet.
+Every figure below comes from the CI run of `signoff run` on a fresh clone (FILL_RUN), over
+the four corners (tt; slow: ss, 1.71 V, 125 C; fast: ff, 1.89 V, -40 C; slow_cold: ss,
+1.71 V, -40 C). The first integrator (ota1 and sc1) is drawn in Magic and every bench of
+`signoff/adc.toml` simulates its extracted netlist (capacitance only); the other six blocks
+are schematics with estimated wire capacitance. No figure comes from the model, which is
+not built yet.
 
-| row | limit | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| code error at +0.5 Vref (convert.err_lsb) | within 12 LSB | +1 | +5 | +2 | +1 |
-| reset memory, second of -0.6 / +0.6 Vref (alternate.err2_lsb) | within 12 LSB | +1.2 | | | |
-| analog power, master bias included (convert.power_mw) | at most 0.7 mW | 0.296 | | | |
-| first-integrator offset, 20 seeds, mean +- 3 sigma (offset.vos_mv) | within 5 mV | -2.58 / +2.43 | | | |
-| OTA1 phase margin (loop1.pm_deg) | at least 55 deg | 73.8 | 76.2 | 70.7 | 75.9 |
-| OTA1 common-mode phase margin (loop1.cm_pm_deg) | at least 45 deg | 79.1 | 79.4 | 79.7 | 78.8 |
-| OTA2 phase margin (loop2.pm_deg) | at least 55 deg | 75.2 | 76.7 | 72.4 | 77.1 |
-| OTA2 common-mode phase margin (loop2.cm_pm_deg) | at least 45 deg | 74.3 | 74.8 | 74.0 | 74.4 |
-| settling error 400 ns into p2, largest step (settle.err_pct) | at most 0.02% | | 0.001 | | |
-| output common-mode error 20 us after a 1 us supply ramp (startup.cm_err_mv) | at most 50 mV | 0.7 | 1.4 | 1.7 | 2.7 |
-| non-overlap of the phases (clocks.nonoverlap_ns, project row) | at least 5 ns | 7.6 | 11.3 | 5.8 | 9.6 |
-| model agreement, INL, noise, 192 clocks | see the specification | not built | | | |
-| logic bench against the model, ORFS flow | see the specification | not built | | | |
+FILL_TABLE
 
-The figures are those of the CI run of `signoff run signoff/adc.toml` (its table in
-`build/signoff/adc/spec/table.md`), which agree with the single-bench runs. At +0.5 Vref
-the code is 1025 at tt, V1 and V2 start clock 0 within 0.2 uV of zero at
-every corner (convert.v1_start_mv, v2_start_mv), and the first conversion of the alternate
-bench reads -1230 for -0.6 Vref (ideal -1228.8). The settle bench also prints the static
-error against the ideal step, 0.36% at slow, which is the finite gain and the summing-node
-capacitance and leaves the code alone.
+The settling row is also held on the drawn integrator alone by `signoff run
+signoff/integ1.toml`, which adds DRC (the kit's KLayout deck and Magic's full rules) and LVS
+of both cells: FILL_INTEG1.
 
-At the slow and fast corners the .ac operating points of loop1 and loop2 converge only
-through ngspice's transient fallback, which signoff notes, so the phase margins there rest
-on an operating point that may not be fully settled. The p1 operating point of loop1 at
-fast shows 118 mV of differential output. This stays open in `signoff/pending`
-(loop_operating_point).
+Whole conversions outside CI (`make crossings`, recorded in the design notes) give codes
+within FILL_CROSS of the ideal 1024 at 0.6 V and 1.2 V input common mode at every corner and
+at the crossings of fast transistors with 125 C and 1.71 V, and of slow or fast transistors
+with the opposite passives.
 
 Rows that are not met, and every part that is not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The machine needs ngspice 45 with its d_cosim Icarus library, Icarus Verilog, Python 3 and
-the `signoff` command, which is this project's sign-off. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+The machine needs ngspice 45 with its d_cosim Icarus library, Icarus Verilog, Magic with the
+sky130A kit under PDK_ROOT, Python 3 and the `signoff` command, which is this project's
+sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the pending list.
 
 ```
 make sim     # one conversion of +0.5 Vref at typical on transistors; prints the code
-make test    # what CI runs: logic benches, unit tests, then signoff run signoff/adc.toml
+make test    # what CI runs: logic benches, unit tests, the layout, then signoff run on signoff/adc.toml and signoff/integ1.toml
 ```
 
-`.ci/run` installs pytest and calls `make test`. On 8 cores two whole CI runs on fresh clones took
-1625 s and 1512 s (about 26 minutes), most of it the two back-to-back conversions of the alternate bench. A single
-conversion takes 16 to 20 minutes of one core.
+`make layout` draws the first integrator into build/layout, `make pictures` redraws the
+layout pictures in doc/, and `make crossings` runs the crossings and the common-mode ends
+(about FILL_CROSSCPU core-hours, outside CI).
+
+`.ci/run` installs pytest and calls `make test`. FILL_CITIME
 
 ## Layout of the repository
 
@@ -88,6 +73,8 @@ conversion takes 16 to 20 minutes of one core.
 | `spice/` | one subcircuit a block (ota1, sc1, ota2, sc2, summer, comp, clkgen, bias) and the wiring levels integ1, integ2 and adc_core |
 | `rtl/` | adc_seq, adc_coi, adc_digital and the d_cosim wrapper adc_cosim |
 | `benches/` | ngspice decks, one for each bench of `signoff/adc.toml`, and `codes.py`, which reads the code words that a deck writes |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | Icarus benches of the logic (`tests/rtl`), unit tests of `codes.py` and their inputs (`tests/cases`) |
+| `signoff/` | the two configurations (the converter, and the drawn first integrator alone), the locked limits and the pending list |
+| `layout/` | the Magic script that draws ota1 and sc1, and the script that draws their pictures |
+| `crossings/` | configurations for `make crossings`, kept out of signoff/ because CI runs every configuration there |
+| `tests/` | Icarus benches of the logic (`tests/rtl`), unit tests of `codes.py` and their inputs (`tests/cases`), and the planted faults (`tests/faults`) |
 | `doc/` | the design notes, the design review table and the design failures |

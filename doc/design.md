@@ -47,9 +47,10 @@ switches (p1d, p2d).
 The logic holds rst_l high in the reset clocks. clkgen passes rst_l through a latch that
 is transparent only while p1 is high, so rst falls at the start of p1 of clock 0, after the
 last reset p2 has closed. rst clears Ci1 and Ci2 (summing nodes to vcmi and the two outputs
-shorted), gates both reference switches off, presets the comparator latch to d = 1 and
-masks the strobe. Nothing shorts Cs1 or Cs2, because p1 of clock 0 rewrites them anyway.
-The phases keep running through the reset so that the SC-CMFB keeps refreshing.
+shorted), presets the comparator latch to d = 1 and masks the strobe. Nothing shorts Cs1 or
+Cs2, because p1 of clock 0 rewrites them anyway. The phases keep running through the reset,
+so the SC-CMFB keeps refreshing and each reset p2 gives Cs1 back its common-mode charge
+(below).
 
 ## Ports of the analog core
 
@@ -57,18 +58,17 @@ Supplies vdda and vssa are the last two ports of every subcircuit.
 
 | port | direction | function |
 |---|---|---|
-| vinp, vinn | in | differential input up to 0.66 Vref, common mode 0.9 V +- 50 mV, 1 kohm source |
+| vinp, vinn | in | differential input up to 0.66 Vref, common mode 0.6 V to 1.2 V, 1 kohm source |
 | refp, refn | in | 0.9 V +- Vref/2 |
 | ibias | in | master bias, 10 uA into the pin |
 | clk | in | 1 MHz clock |
 | rst_l, en_l | in | reset request and strobe enable from the logic |
 | d, db | out | comparator bit and its complement, to the logic |
 
-The input common mode must stay near the reference's 0.9 V. The summing nodes settle to
-vcmi + 0.9 V - Vin,cm, because Cs1 samples against vcmi and is discharged against the
-references, and at slow_cold OTA1's tail has about 0.28 V of margin over its Vdsat. A tap
-with another common mode must be level shifted before the converter until a
-common-mode cancelling front end is built.
+The input common mode may lie anywhere from 0.6 V to 1.2 V, because the taps arrive with
+their own common mode and a pseudo-differential tap moves it by half the input. sc1 keeps
+that common mode away from OTA1 (see the switched-capacitor networks below), so the summing
+nodes sit at vcmi whatever the tap does.
 
 ## OTAs
 
@@ -91,17 +91,20 @@ input pair adds about 0.7 pF to each summing node, so the feedback factor in p2 
 0.64.
 
 Operating points at slow_cold (ss, 1.71 V, -40 C), with the integrator frozen in p2 and
-the outputs at their common mode, printed by `signoff sim signoff/adc.toml loop1 --corner
-slow_cold` and `loop2` (schematic):
+the outputs at their common mode. The Vds columns are printed by `signoff sim
+signoff/adc.toml loop1 --corner slow_cold` and `loop2` (OTA1 drawn and extracted, OTA2
+schematic). The Vdsat columns come from the same benches on the first-cut schematics, before
+the drawn OTA1's extracted devices lost the names that the bench probed; the OTA netlists
+have not changed since.
 
 | device | OTA1 abs(Vds) | OTA1 Vdsat | OTA2 abs(Vds) | OTA2 Vdsat |
 |---|---|---|---|---|
-| tail | 0.413 | 0.136 | 0.412 | 0.136 |
-| input pair | 1.016 | 0.045 | 1.017 | 0.045 |
-| sink | 0.281 | 0.170 | 0.281 | 0.169 |
-| NMOS cascode | 0.593 | 0.060 | 0.588 | 0.060 |
-| top source | 0.236 | 0.136 | 0.236 | 0.136 |
-| PMOS cascode | 0.600 | 0.097 | 0.605 | 0.097 |
+| tail | 0.410 | 0.136 | 0.410 | 0.136 |
+| input pair | 1.019 | 0.045 | 1.019 | 0.045 |
+| sink | 0.280 | 0.170 | 0.281 | 0.169 |
+| NMOS cascode | 0.591 | 0.060 | 0.577 | 0.060 |
+| top source | 0.235 | 0.136 | 0.236 | 0.136 |
+| PMOS cascode | 0.604 | 0.097 | 0.616 | 0.097 |
 
 At a full swing of 0.45 V a side at slow_cold the NMOS cascode keeps 0.12 V against a Vdsat
 of 0.06 V and the PMOS cascode 0.18 V against 0.10 V. The open-loop gain there drops to
@@ -130,15 +133,149 @@ ib1 = 5.86 to 6.00 uA and ib2 = 1.94 to 1.99 uA over the four corners.
 | integrating capacitor Ci, a side | 3.0 pF (6 units) | 0.5 pF (2 units) |
 | CMFB sense Cc / refresh Cr | 0.2 pF / 0.1 pF | 0.1 pF / 0.05 pF |
 | bottom-plate switches | lvt transmission gates, 1 kohm at slow_cold | lvt transmission gates |
-| top-plate switches | nfet_01v8 2/0.15 at vcmi, 500 ohm | nfet_01v8 1/0.15 |
+| top-plate switches in p1 | one nfet_01v8 2/0.15 between the two top plates | nfet_01v8 1/0.15 to vcmi |
 
-The reference switches of sc1 are driven by p2d AND d AND rstb (and p2d AND db AND rstb),
-made of static CMOS gates, so rst keeps refp and refn away from the reset integrator. The
-refresh capacitors sit between vcm and vbcm in p2 and across the outputs and cmfb in p1,
-which is the OTAs' hold phase, so they add no load to the integration step.
+In p1 the two top plates of Cs1 are shorted to each other and to nothing else. Only the
+differential input charge is then sampled, and the shorted node floats to vcmi + Vin,cm -
+0.9 V (from -0.06 V at 0.6 V and 1.71 V to 0.57 V at 1.2 V and 1.89 V), while the summing
+nodes stay where reset left them. The common-mode charge of the top plates is conserved
+from clock to clock, because in every p2 the bottom plates go to refp and refn, whose sum is
+always 1.8 V. Reset restores it: a reset p2 runs like any other, with d preset to 1 and the
+summing nodes held at vcmi, so the top plates leave it with exactly the charge that they carry
+in operation. One capacitor still samples both the input and the reference, so the code stays
+a ratio and OTA1's offset counts once.
+
+The summing nodes of OTA1 have no common-mode path of their own after reset, so they follow
+any later change of the output common mode through Ci1. In steady state this is small, but
+from the operating point that ngspice finds with cmfb floating, the SC-CMFB needs up to 25 us
+(fast, hot, 1.71 V) to pull the outputs down to vcm, and a reset released before then leaves
+the summing nodes off vcmi (see the design failures). From a supply ramp the common mode
+settles faster, within 17 mV of vcm after 20 us at that crossing. The benches that measure
+the first integrator alone (settle, incm, loop1, loop2) therefore run 30 clocks before they
+measure.
+
+What the shorted top plates do not reject is a difference between the parasitic
+capacitances of tp and tn. The floating node moves with the input common mode in p1 and
+comes back to the summing nodes in p2, so a difference dC puts dC (Vin,cm - 0.9 V) of
+differential charge into OTA1 every clock, an input-referred shift of dC/Cs times the
+common-mode step. One femtofarad against Cs1 = 1 pF over 0.3 V is 0.3 mV, or 0.7 LSB. The
+drawn sc1 extracts tp at 60.2 fF and tn at 59.4 fF, mostly from unequal coupling to the
+outputs and the summing nodes, because the met5 top-plate tracks of the right half of the
+array are not the mirror image of the left half. The incm bench sees this as a shift of 0.5
+to 0.85 LSB at the common-mode ends. Mirroring the track order and the capacitor cells of the
+right half would take most of it away.
+
+The reference switches of sc1 are driven by p2d AND d (and p2d AND db), made of static CMOS
+gates. The refresh capacitors sit between vcm and vbcm in p2 and across the outputs and cmfb
+in p1, which is the OTAs' hold phase, so they add no load to the integration step.
 
 The summer connects four equal 0.1 pF capacitors from V1 and V2 to the comparator inputs
 in p1 and resets every plate to vcm in p2, so y = (V1 + V2) Cu / (2 Cu + Cp) at the strobe.
+
+## Layout of the first integrator
+
+ota1 and sc1 are drawn by one Magic Tcl script, `layout/integ1.tcl`, from the kit's device
+generators, with wires painted at explicit coordinates (`make layout` writes both GDS files
+into build/layout). Both cells are clean in the kit's KLayout deck and Magic's full rules and
+match their schematics in LVS (`signoff run signoff/integ1.toml`). The figures below are from
+that run.
+
+| cell | size | area | extracted wiring |
+|---|---|---|---|
+| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,186 fF |
+| sc1 | 145.4 x 147.0 um | 21,374 um2 | 902 fF |
+
+![ota1](ota1.png)
+
+ota1 is built in rows, from the top: the vdda rail, the top sources with the reference diode
+at the west end, the PMOS cascodes, the tail, the input pair, the NMOS cascodes, two rows of
+folding sinks and the vssa rail. The input pair is one row of 40 two-finger units a side in
+ABBA order around a shared tail source, with a shorted dummy at each end, in an n-well of its
+own tapped on the tail. The folding sinks are common centroid over their two rows (ABBA above,
+BAAB below) with dummies at the row ends, and the cascode pairs are interleaved ABBA. The
+reference diode, tail and top sources share L = 4 um and one finger width, so their ratios
+are finger counts. The inputs, outputs and cmfb leave on the west edge, towards sc1.
+
+![sc1](sc1.png)
+
+sc1 is a 6 x 6 array of 0.5 pF MIM units whose 4 x 4 core holds Cs1 and Ci1 and whose outer
+ring is dummies with both plates on vssa. Reading the core rows from the bottom, the units are
+`Ip In Ip In / In Sp Sn Ip / Ip Sn Sp In / In Ip In Ip` (I for Ci1, S for Cs1, p and n for the
+side), so Cs1 is a cross-coupled quad at the centre and each side's Cs1 and Ci1 share the
+array's centre as their centroid. Top plates are collected by one met5 track a net over each
+column and bottom plates by met4 tracks in the channels between rows. The top-plate, reset and
+CMFB switches sit in a mirrored bank under the array, the input and reference transmission
+gates with their two selectors on the west side where bp and bn leave the array, and the
+CMFB capacitors in the south-west corner. Each p net's extracted wiring is within about 5 fF
+of its n twin (vgp 128 fF, vgn 123 fF, tp 60 fF, tn 59 fF, counting every extracted
+capacitor on the net in `signoff extract signoff/integ1.toml sc1`). The CMFB switches sit about 40 um
+from Cc and Cr, which gives each refresh-capacitor plate about 30 fF of wiring. That only adds a
+little common-mode charge pumping, because cmfb settles at vbcm and the outputs at vcm.
+
+The layout is drawn for DRC and LVS without antenna or density checks, which signoff does
+not run on these cells.
+
+## Crossings
+
+The CI corners pair slow transistors with high resistors and capacitors at 125 C and -40 C,
+and fast ones with low passives at -40 C. `make crossings` runs each block's shortest bench
+once at three more crossings of the specification's ranges, with the first integrator
+extracted: fast transistors at 125 C and 1.71 V (fast_hot_low), slow transistors with low
+passives at 1.71 V and 125 C (ss_low_rc), and fast transistors with high passives at 1.89 V
+and -40 C (ff_high_rc). The figures are from `signoff sim crossings/crossings.toml BENCH`
+with the benches as they are now.
+
+| bench, figure | limit | fast_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|
+| clocks, non-overlap (ns) | at least 5 | 8.8 | 11.4 | 5.7 |
+| clocks, strobe to the end of p1 (ns) | at least 10 | 23.0 | 31.0 | 14.0 |
+| clocks, rst after the last reset p2d (ns) | at least 2 | 8.2 | 12.0 | 6.2 |
+| startup, output common-mode error (mV) | at most 50 | 16.5 | 2.6 | 4.3 |
+| settle, error 400 ns into p2 (%) | at most 0.02 | 0.0028 | 0.0006 | 0.0005 |
+| loop1, phase margin / common-mode (deg) | 55 / 45 | 73.7 / 81.8 | 74.4 / 81.6 | 73.3 / 80.5 |
+| loop2, phase margin / common-mode (deg) | 55 / 45 | 74.0 / 74.6 | 74.8 / 74.9 | 73.8 / 73.2 |
+| incm, shift at 0.6 V input common mode (LSB) | within 1 | +0.70 | +0.67 | +0.59 |
+| incm, shift at 1.2 V input common mode (LSB) | within 1 | -0.57 | -0.57 | -0.51 |
+| convert, code error at +0.5 Vref (LSB) | within 12 | 0 | 0 | +1 |
+
+Whole conversions of +0.5 Vref at both ends of the input common-mode range, at every CI
+corner (`signoff sim crossings/cm_ends.toml convert`, first integrator extracted), against
+the code at 0.9 V from `signoff run signoff/adc.toml` on the same netlists:
+
+| input common mode | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| 0.6 V | 1025 | 1025 | 1026 | 1025 |
+| 0.9 V | 1024 | 1024 | 1025 | 1024 |
+| 1.2 V | 1024 | 1024 | 1024 | 1024 |
+
+The code moves by at most 1 LSB across the range, which is the specification's limit, so
+the margin is the rounding of the code. The incm rows see the same shift before rounding
+(about +0.6 LSB at 0.6 V and -0.6 LSB at 1.2 V), and it comes from the tp/tn parasitic
+mismatch described under the switched-capacitor networks.
+
+Two failures turned up on the way and are in the design failures: at fast_hot_low the
+SC-CMFB needs about 25 us to bring the outputs down from the operating point, which first
+left the loop benches' operating point and the incm bench unsettled, and the loop benches
+could not probe the drawn OTA's devices by name. Both were bench problems and are mended.
+No block missed a row at a crossing.
+
+## Simulator tolerances
+
+convert and alternate ran at reltol = 5e-3 in the first landing. We ran convert once with
+ngspice's default tolerances at tt, slow and fast (a copy of the deck without its .options
+line, schematic netlists with sc1's shorted top plates, before the layout):
+
+| corner | code, reltol = 5e-3 | code, default tolerances |
+|---|---|---|
+| tt | 1019 | 1024 |
+| slow | not run | 1024 |
+| fast | not run | 1024 |
+
+The first landing's CI had given 1025, 1029 and 1026 at reltol = 5e-3 with the first-cut sc1.
+A 5 LSB difference is far more than the 1 LSB we allow the simulator, so both benches now run
+at the default tolerances. The time step is limited to 50 ns, not 10 ns: at tt that gave the
+same code (1024) with 12% fewer time points (140k against 158k for a conversion, about 550
+a clock, nearly all at the clock edges).
 
 ## Comparator
 

@@ -62,9 +62,8 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        10 Mohm, not 1 Gohm, because about 1 nA of leakage at the fast corner railed the
        operating point through 1 Gohm (see the design failures). cmfb is held at the
        output common mode less the settled offset, as the SC-CMFB holds it at DC.
-     - loop1, loop2 (they print the settled and the operating-point common mode). At slow
-       and fast the operating point still converges only through ngspice's transient
-       fallback; this is open (loop_operating_point in the pending list).
+     - loop1, loop2 (they print the settled and the operating-point common mode). The
+       operating points now converge without ngspice's transient fallback (P1).
    * - R6
      - Above +Vref every bit is +1 and D = 32640, so the code 2048 wraps to -2048.
      - moderate

@@ -32,8 +32,8 @@ Every figure below comes from the CI run of `signoff run` on a fresh clone (comm
 8 cores, `.ci/run` with an empty HOME), over the four corners (tt; slow: ss, 1.71 V,
 125 C; fast: ff, 1.89 V, -40 C; slow_cold: ss, 1.71 V, -40 C). The first integrator
 (ota1 and sc1) is drawn in Magic and every bench of `signoff/adc.toml` simulates its
-extracted netlist (capacitance only); the other six blocks are schematics with estimated wire capacitance. No figure comes from the model, which is
-not built yet.
+extracted netlist (capacitance only); the other six blocks are schematics with estimated
+wire capacitance. No figure comes from the model, which is not built yet.
 
 | row | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|

@@ -162,8 +162,8 @@ common-mode step. One femtofarad against Cs1 = 1 pF over 0.3 V is 0.3 mV, or 0.7
 drawn sc1 extracts tp at 60.2 fF and tn at 59.4 fF, mostly from unequal coupling to the
 outputs and the summing nodes, because the met5 top-plate tracks of the right half of the
 array are not the mirror image of the left half. The incm bench sees this as a shift of 0.4
-to 0.8 LSB at the common-mode ends (CI run of `signoff run signoff/adc.toml`). Mirroring the track order and the capacitor cells of the
-right half would take most of it away.
+to 0.8 LSB at the common-mode ends (CI run of `signoff run signoff/adc.toml`). Mirroring the
+track order and the capacitor cells of the right half would take most of it away.
 
 The reference switches of sc1 are driven by p2d AND d (and p2d AND db), made of static CMOS
 gates. The refresh capacitors sit between vcm and vbcm in p2 and across the outputs and cmfb

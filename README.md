@@ -95,7 +95,9 @@ make test    # what CI runs: logic benches, unit tests, the layout, then signoff
 
 `make layout` draws the first integrator into build/layout, `make pictures` redraws the
 layout pictures in doc/, and `make crossings` runs the crossings and the common-mode ends
-(76 minutes and 4.7 core-hours of CPU on 8 cores, outside CI).
+(outside CI; its one whole run took 76 minutes and 4.7 core-hours of CPU on 8 cores, with the
+settle, loop and incm benches still at their earlier 20 to 25 us lengths, so it now costs a
+little more).
 
 `.ci/run` installs pytest and calls `make test`, and prints its wall and CPU time. The CI
 run above took 2,355 s of wall time and 10,750 s of CPU (user + sys, 2.99 core-hours), so a

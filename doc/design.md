@@ -27,7 +27,9 @@ in clock 0, so the same +1 reaches the reference switches and the CoI.
 
 A conversion is 2 reset clocks and 256 conversion clocks at 1 MHz (258 us). The figures
 below are from `signoff sim signoff/adc.toml clocks` with the converter's own loads (the
-clocks bench, schematic).
+clocks bench on the first-cut schematics, before the first integrator was drawn). With the
+drawn integrator extracted, CI's run gives a non-overlap of 5.8 to 11.6 ns and a strobe
+margin of 14.6 to 31.4 ns over the four corners (README).
 
 | edge | tt | fast | slow_cold | slow |
 |---|---|---|---|---|
@@ -223,7 +225,8 @@ once at three more crossings of the specification's ranges, with the first integ
 extracted: fast transistors at 125 C and 1.71 V (fast_hot_low), slow transistors with low
 passives at 1.71 V and 125 C (ss_low_rc), and fast transistors with high passives at 1.89 V
 and -40 C (ff_high_rc). The figures are from `signoff sim crossings/crossings.toml BENCH`
-with the benches as they are now.
+with the benches as they are now, except convert, which ran with a 10 ns step limit in place
+of today's 50 ns (at tt both gave code 1024).
 
 | bench, figure | limit | fast_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|

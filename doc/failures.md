@@ -89,8 +89,9 @@ vcmi and gave a shift of 38 LSB at 0.6 V input common mode. The bench released r
 15 us, while the SC-CMFB was still pulling the outputs down from 1.7 V, where the operating
 point had left them. With Cs1's top plates floating, nothing brings the summing nodes back
 to vcmi after reset, so they followed the outputs down through Ci1, and at 0.6 V the shorted
-top node went below ground. Run with a 35 us reset, the same deck kept the summing nodes
-within 1 mV of vcmi over its 16 clocks. settle and incm now reset for 30 us and the loop
+top node went below ground. Run with a 35 us reset (schematic, a copy of the deck outside the
+project's benches), the same bench kept the summing nodes within 1 mV of vcmi over its 16
+clocks. settle and incm now reset for 30 us and the loop
 benches clock for 30 us before they freeze, which covers the slowest case found (about 25 us
 at fast, hot and 1.71 V), and settle prints the output common mode at its step. From a supply
 ramp the common mode comes up faster (the startup bench finds it within 17 mV of vcm after

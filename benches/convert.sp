@@ -9,12 +9,13 @@ Vdd vdd 0 {vdd}
 * start over the 21 us edge: reset clocks at 21 and 22 us, clock 0 at 23 us, done at 279 us
 Vstart start 0 pwl(0 0 20.3u 0 20.301u {vdd} 21.3u {vdd} 21.301u 0)
 
-* +0.5 Vref differential about the input common mode, 1 kohm a leg
+* uin Vref differential about the input common mode, 1 kohm a leg
 * vicm is 0.9 V unless a run sets it (the common-mode ends are 0.6 and 1.2 V)
 .param vicm = 0.9
-Vinp inp_s 0 {vicm + 0.25*vref}
+.param uin = 0.5
+Vinp inp_s 0 {vicm + uin*vref/2}
 Rinp inp_s vinp 1k
-Vinn inn_s 0 {vicm - 0.25*vref}
+Vinn inn_s 0 {vicm - uin*vref/2}
 Rinn inn_s vinn 1k
 
 * ngspice's default tolerances: at reltol = 5e-3 the code moved by 5 LSB

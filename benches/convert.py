@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""The convert bench as a command: one transistor conversion, then the model at the same corner."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import codes  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "convert.sp"
+
+# What signoff's own deck runs set, so that the code matches the deck bench
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+RECORDS = ["power_mw", "v1_start_mv", "v2_start_mv"]
+
+
+class Failure(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise Failure(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def project_text(text, folder, depth=0):
+    """Project includes written out in place, with $ROOT filled in.
+
+    ngspice lowers the case of a path in sim_args, and Icarus then finds no file, so
+    the logic's image is linked into the run folder.
+    """
+    if depth > 4:
+        raise Failure("project includes nest too deep")
+    out = []
+    for line in text.splitlines():
+        include = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
+        if include:
+            path = ROOT / include.group(1)
+            out.append(f"* {include.group(1)}")
+            out.append(project_text(path.read_text(), folder, depth + 1))
+            continue
+        image = re.search(r'sim_args\s*=\s*\["\$ROOT/([^"]+)"\]', line)
+        if image:
+            link = folder / "cosim"
+            link.unlink(missing_ok=True)
+            link.symlink_to(ROOT / image.group(1))
+            line = line.replace(image.group(0), 'sim_args=["./cosim"]')
+        if "$ROOT" in line:
+            raise Failure(f"cannot place $ROOT in: {line.strip()}")
+        out.append(line)
+    return "\n".join(out)
+
+
+def corner_deck(template, header, netlist, overrides, folder):
+    """The deck with signoff's header and cells before it.
+
+    A .param default of the deck gives way to a corner or --at value of the same name,
+    as it does when signoff runs the deck itself.
+    """
+    lines = template.splitlines()
+    if not lines:
+        raise Failure(f"{DECK} is empty")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if match and match.group(1).lower() in overrides:
+            continue
+        body.append(line)
+    text = project_text("\n".join(body), folder)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
+
+
+# Lines of an ngspice log that make its results worthless
+TROUBLE = re.compile(
+    r"^\s*(error|fatal)\b|error:|timestep too small|aborted|undefined parameter|"
+    r"unable to open|failed!|no such vector",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def deck_default(template, name):
+    found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", template, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise Failure(f"{DECK} sets {name} {len(found)} times, expected once")
+    return found[0]
+
+
+def echoed(log, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise Failure(f"the conversion printed {name} {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise Failure(f"the conversion printed {name} = {found[0]}")
+    if not math.isfinite(value):
+        raise Failure(f"the conversion printed {name} = {found[0]}")
+    return value
+
+
+def run(command, log_path, folder):
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise Failure(f"{' '.join(command)} exited with {result.returncode}; see {log_path}")
+
+
+def main():
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        overrides = {
+            key[len("SIGNOFF_"):].lower() for key in os.environ if key.startswith("SIGNOFF_")
+        }
+
+        # transistors
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        template = DECK.read_text()
+        target = float(os.environ.get("SIGNOFF_UIN") or deck_default(template, "uin"))
+        (folder / "convert.sp").write_text(corner_deck(template, header, netlist, overrides, folder))
+        run(["stdbuf", "-oL", "ngspice", "-b", "convert.sp"], folder / "convert.log", folder)
+        log = (folder / "convert.log").read_text()
+        trouble = TROUBLE.search(log)
+        if trouble:
+            line = log[log.rfind("\n", 0, trouble.start()) + 1:log.find("\n", trouble.end())]
+            raise Failure(f"ngspice: {line.strip()[:160]}; see {folder / 'convert.log'}")
+        records = {name: echoed(log, name) for name in RECORDS}
+        found = codes.conversions(str(folder / "codes.txt"))
+        if not found:
+            raise Failure("the conversion gave no code")
+        transistor_code = found[0]
+
+        # model at the same corner, from its own characterisation
+        model_file = folder / "model_code.txt"
+        run(
+            [sys.executable, str(ROOT / "model" / "model_bench.py"), "code",
+             "--input", repr(target), "--out", str(model_file)],
+            folder / "model.log", folder,
+        )
+        try:
+            model_code = int(model_file.read_text().split()[0])
+        except (OSError, IndexError, ValueError):
+            raise Failure(f"{model_file} holds no code")
+    except (Failure, codes.Failure, OSError, ValueError) as failure:
+        print(f"convert.py: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"code = {transistor_code}")
+    print(f"model_code = {model_code}")
+    print(f"err_lsb = {codes.number(transistor_code - 2048 * target)}")
+    print(f"model_diff_lsb = {model_code - transistor_code}")
+    for name in RECORDS:
+        print(f"{name} = {codes.number(records[name])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

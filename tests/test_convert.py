@@ -1,0 +1,82 @@
+"""Tests of the deck assembly and log reading of benches/convert.py."""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import convert  # noqa: E402
+
+TEMPLATE = """title line
+.param vicm = 0.9
+.param uin = 0.5
+Vinp inp 0 {vicm + uin*vref/2}
+.end
+"""
+
+
+def test_defaults_give_way_to_the_corner(tmp_path):
+    deck = convert.corner_deck(TEMPLATE, "/h.spice", "/n.spice", {"uin"}, tmp_path)
+    lines = deck.splitlines()
+    assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
+    assert ".param vicm = 0.9" in lines
+    assert not any("uin =" in line for line in lines)
+
+
+def test_defaults_stay_without_a_corner_value(tmp_path):
+    deck = convert.corner_deck(TEMPLATE, "/h.spice", "/n.spice", set(), tmp_path)
+    assert ".param uin = 0.5" in deck.splitlines()
+
+
+def test_project_include_is_written_out(tmp_path):
+    text = convert.project_text(".include $ROOT/benches/drivers.inc", tmp_path)
+    assert "$ROOT" not in text
+    assert ".subckt" in text.lower()
+
+
+def test_logic_image_is_linked(tmp_path):
+    line = '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/adc_cosim.vvp"]'
+    text = convert.project_text(line, tmp_path)
+    assert 'sim_args=["./cosim"]' in text
+    assert (tmp_path / "cosim").resolve() == ROOT / "build" / "adc_cosim.vvp"
+
+
+def test_unplaced_root_fails(tmp_path):
+    with pytest.raises(convert.Failure):
+        convert.project_text("R1 a b $ROOT", tmp_path)
+
+
+def test_deck_default():
+    assert float(convert.deck_default(TEMPLATE, "uin")) == 0.5
+    with pytest.raises(convert.Failure):
+        convert.deck_default(TEMPLATE, "vref")
+    with pytest.raises(convert.Failure):
+        convert.deck_default(TEMPLATE + ".param uin = 0.3\n", "uin")
+
+
+def test_echoed_value():
+    log = "power_mw = 0.296229\nidd = -1.6e-4\n"
+    assert convert.echoed(log, "power_mw") == pytest.approx(0.296229)
+
+
+@pytest.mark.parametrize(
+    "log",
+    ["", "power_mw = 0.2\npower_mw = 0.3\n", "power_mw = nan\n", "power_mw = 1.2.3\n"],
+)
+def test_echoed_value_must_be_one_number(log):
+    with pytest.raises(convert.Failure):
+        convert.echoed(log, "power_mw")
+
+
+@pytest.mark.parametrize(
+    "line",
+    ["Error: no such vector v1", "doAnalyses: TRAN:  Timestep too small", "meas tran t1 when v(a)=1 failed!"],
+)
+def test_trouble_in_the_log(line):
+    assert convert.TROUBLE.search(f"Circuit: convert\n{line}\nrun done\n")
+
+
+def test_clean_log():
+    assert not convert.TROUBLE.search("Warning: Dynamic gmin stepping failed\npower_mw = 0.29\n")

@@ -1,7 +1,9 @@
 // Logic of the incremental converter: the sequencer, the CoI filter and the
 // scaling of D to a 12-bit code. At the done edge the code is
 // floor(2048 D / C(N,2) + 1/2), saturated to -2048..2047 with ovr raised when it
-// clips, and code, sum and ovr are then held until the next done.
+// clips, and code, sum and ovr are then held until the next done. Because d[0] is
+// forced to +1, a negative over-range input can't drive D below 2(N-1) - C(N,2),
+// so ovr is also raised when D reaches that floor.
 `timescale 1ns / 1ps
 
 module adc_digital #(
@@ -21,6 +23,7 @@ module adc_digital #(
 );
 
     localparam int C = N * (N - 1) / 2;
+    localparam logic signed [SUM_W-1:0] FLOOR = SUM_W'(2 * (N - 1) - C);
     localparam int WIDE = SUM_W + 13;
 
     logic clear;
@@ -68,8 +71,10 @@ module adc_digital #(
 
     logic clip;
     logic [11:0] code_next;
+    logic at_floor;
 
     assign {clip, code_next} = scale(acc2);
+    assign at_floor = acc2 <= FLOOR;
 
     // Results held to the next done
     always_ff @(posedge clk or negedge rst_n) begin
@@ -80,7 +85,7 @@ module adc_digital #(
         end else if (capture) begin
             code <= code_next;
             sum <= acc2;
-            ovr <= clip;
+            ovr <= clip || at_floor;
         end
     end
 

@@ -151,7 +151,7 @@ module tb_digital #(
         unclipped = reference_unclipped(total);
         held_sum = total;
         held_code = clip(unclipped);
-        held_ovr = unclipped != held_code;
+        held_ovr = unclipped != held_code || total <= 2 * (N - 1) - C;
         expect_true(done === 1'b1, "done after clock N-1");
         expect_true(rst_l === 1'b1 && en_l === 1'b0, "levels in done clock");
         expect_true(sum === SUM_W'(total), $sformatf("sum, expected %0d", total));
@@ -223,8 +223,22 @@ module tb_digital #(
         begin_case("all -1");
         foreach (stream[k]) stream[k] = 1'b0;
         convert();
-        expect_true(held_sum == -C && held_code == -2048 && !held_ovr, "negative full scale");
+        expect_true(held_sum == -C && held_code == -2048 && held_ovr, "negative full scale");
         idle_clocks(2);
+        end_case();
+
+        // The lowest D that the forced first bit allows, and the next one up
+        begin_case("+1 then all -1");
+        foreach (stream[k]) stream[k] = (k == 0);
+        convert();
+        expect_true(held_sum == 2 * (N - 1) - C && held_ovr, "floor of D raises ovr");
+        expect_true(ovr === 1'b1, "ovr output at the floor");
+        idle_clocks(1);
+        foreach (stream[k]) stream[k] = (k == 0) || (k == N - 2);
+        convert();
+        expect_true(held_sum == 2 * (N - 1) - C + 2 && !held_ovr, "one step above the floor");
+        expect_true(ovr === 1'b0, "ovr output above the floor");
+        idle_clocks(1);
         end_case();
 
         begin_case("alternating");
@@ -266,13 +280,14 @@ module tb_digital #(
         end_case();
 
         // The forced first bit keeps D at 2(N-1) - C or above, so -1.05 reads
-        // -2016 (-2005 for N = 192) and never raises ovr.
-        begin_case("dc -1.05 stays negative");
+        // -2016 (-2005 for N = 192) and is flagged by ovr at that floor.
+        begin_case("dc -1.05 flagged at the floor");
         modulate(-1.05);
         convert();
-        expect_true(held_sum == 2 * (N - 1) - C && held_code > -2048 && !held_ovr,
-                    "lowest reachable D, no ovr");
+        expect_true(held_sum == 2 * (N - 1) - C && held_code > -2048 && held_ovr,
+                    "lowest reachable D with ovr");
         expect_true(N != 256 || held_code == -2016, "code -2016");
+        expect_true(ovr === 1'b1, "ovr output");
         idle_clocks(1);
         end_case();
 

@@ -45,7 +45,8 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - The logic takes {clk, rst_n, start, d}; rst_n is an asynchronous clear held low for
        the first 20 us of every bench.
      - ``tests/rtl/tb_digital.sv`` (no unknown output after rst_n); every converter deck
-       starts from rst_n. The logic_reset row is pending until the logic bench lands.
+       starts from rst_n; the logic bench's reset test on the RTL and the netlist (the
+       logic_reset row).
    * - R4
      - An SC-CMFB referred to vcm alone settles the output common mode where the
        controlled device balances, 0.15 to 0.35 V away from vcm.
@@ -68,9 +69,11 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - Above +Vref every bit is +1 and D = 32640, so the code 2048 wraps to -2048.
      - moderate
      - The code saturates at +2047 and raises ovr. Because d[0] = +1 is forced, D can't
-       fall below -32130, so the most negative code is -2016 and ovr is never raised on
-       that side.
-     - ``tests/rtl/tb_digital.sv`` over-range cases at +-0.8 and +-1.05 Vref.
+       fall below -32130 (code -2016), so ovr is also raised when D reaches that floor,
+       and negative over-range is flagged too. The model's decimation follows the same
+       rule.
+     - ``tests/rtl/tb_digital.sv`` over-range cases at +-0.8 and +-1.05 Vref and at the
+       floor of D; the logic bench's over-range inputs against the model.
    * - R7
      - The plan's quantization error came from a coarse grid. A fine sweep gives 0.32 LSB
        at 256 clocks and 0.56 LSB at 192, before rounding.

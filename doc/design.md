@@ -303,8 +303,58 @@ rst_l and en_l, and the logic reads d through an adc_bridge.
 
 The bit d[k] is registered at the edge that begins clock k+1, so
 D = sum over k = 0..254 of (255 - k)(2 d[k] - 1) and d[255] is not used. The code is
-floor(2048 D / 32640 + 1/2), saturated at +2047 with ovr raised. Because d[0] = +1 is
-forced, D can't fall below -32130, so the most negative code is -2016 and ovr is never
-raised on that side. A start while a conversion runs restarts it with a fresh reset,
-because the host may have switched the multiplexer. A start on the done clock begins the
-next conversion at once, which gives 3.88 kS/s back to back.
+floor(2048 D / 32640 + 1/2), saturated at +2047 with ovr raised. A start while a
+conversion runs restarts it with a fresh reset, because the host may have switched the
+multiplexer. A start on the done clock begins the next conversion at once, which gives
+3.88 kS/s back to back.
+
+Over-range is flagged on both sides. Above about +Vref every bit is +1, D reaches 32640
+and the code clips at +2047. Below about -0.98 Vref every bit after the forced d[0] = +1 is
+-1, and D stops at its floor 2(N - 1) - C(N,2), which is -32130 (code -2016) at N = 256 and
+-17954 (code -2005) at N = 192. The code never clips on that side, so ovr is also raised
+when D is at or below the floor. In full, ovr = (code clipped at +2047) or
+(D <= 2(N - 1) - C(N,2)), registered at done and held with code and sum. The model's
+decimation uses the same rule, because the logic bench compares ovr with it.
+
+### Place and route
+
+`flow/run.sh` takes adc_digital through the kit's stock ORFS flow on sky130hd, with
+repair at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a
+hold margin of 0.25 ns. The SDC in `flow/constraint.sdc` sets the 1 MHz clock, a 5% derate
+early and late, and 0.2 ns of clock uncertainty. d is given an input delay of 450 to
+600 ns, because the comparator's latch changes it about 500 ns after the rising edge. rst_l
+and en_l must settle within half a period, before clkgen uses them in p1 and at the
+falling-edge strobe. The script then times the routed design with OpenSTA, one corner's
+Liberty loaded at a time, on the flow's extracted parasitics.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 388.70 | 396.55 |
+| worst hold slack (ns) | 0.787 | 0.246 |
+
+The die is 131.1 um square (17,191 um2) and holds 756 standard cells besides taps and fill
+(68 flip-flops, 499 gates, 46 inverters, 127 repair buffers and 16 clock-tree cells). The
+detailed router leaves no violation (`signoff sim signoff/adc.toml flow`). The setup slack
+is large because the only long path is the CoI adder and the scaling, which have most of a
+microsecond. The worst hold path at fast is a register that feeds itself (acc1 in the CoI),
+where the 0.2 ns of clock uncertainty takes most of the margin. The run takes 2 minutes
+43 s of wall time and 4.0 minutes of CPU on two threads.
+
+### Logic bench
+
+`benches/logic.py` runs adc_digital in Icarus twice, as RTL and as a sky130_fd_sc_hd
+netlist that Yosys maps with the typical Liberty (the kit's functional cell models at unit
+delay). It feeds both the model's bit streams for 64 random inputs from -0.66 to +0.66 Vref
+(fixed seed) and for 0, +-0.66, +-1.0 and +-1.05 Vref. The testbench plays the comparator
+latch: d is preset to +1 while rst_l is high and takes the next bit 2 ns after each falling
+edge with en_l high, so d[0] is never taken from the stream. Each sum, code and ovr is
+compared with the model's own decimation. From the release of rst_n on, every output bit
+is sampled in the middle of each clock phase, and any bit ever seen as X or Z counts once
+in unknown_after_reset, for the RTL and the netlist each. cases is the number of inputs
+checked on both, and failures counts the mismatches of both.
+
+With the model's decimation on the same ovr rule, the bench checks 71 cases with no failure
+and no unknown output, RTL and netlist alike (`signoff sim signoff/adc.toml logic`). Before
+the model took the rule, the -1.0 and -1.05 Vref inputs failed on ovr alone, on both. The
+planted fault coi_weight_off_by_one, in which the second integrator adds the first one's old
+value, fails all 71 cases on both (142 failures).

@@ -117,3 +117,12 @@ unit and lands the via4s on a small met4 bar that is the same in every unit. The
 still counts about 8 fF a unit of coupling from that met4 to the bottom plate, which the
 capacitor layer really shields, so Cs1 and Ci1 each extract about 1.6% large while their
 ratio stays put.
+
+## Negative over-range went unflagged
+
+An input below about -0.98 Vref read -2016 with ovr low, while the positive side clipped at
++2047 with ovr high. The forced first bit d[0] = +1 keeps D at 2(N - 1) - C(N,2) or above,
+so the scaled code never reaches -2048 and the clip that raised ovr never happened on that
+side. A housekeeping channel would have taken such a reading for a valid one. ovr is now
+also raised when D is at or below that floor, and tb_digital checks it at the floor, one
+step above it and at -1.05 Vref for N = 256 and 192.

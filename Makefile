@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # Each bench runs once per entry, as BENCH or BENCH@N for another N
 RTL_BENCHES := tb_digital tb_digital@192 tb_cosim
 
-.PHONY: all sim test cosim layout pictures rtl-test unit signoff crossings clean
+.PHONY: all sim test cosim layout pictures rtl-test unit signoff crossings datasheet clean
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -52,6 +52,13 @@ crossings: cosim layout
 		signoff sim crossings/crossings.toml $$bench | tee build/crossings/$$bench.txt; \
 	done
 	signoff sim crossings/cm_ends.toml convert | tee build/crossings/cm_ends.txt
+
+# Curves of the datasheet from the last signoff run of signoff/adc.toml (outside CI)
+# DATASHEET_RUN names that run on every figure; give it when the run was not made in this checkout.
+DATASHEET_RUN ?= signoff run signoff/adc.toml, commit $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff/adc --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

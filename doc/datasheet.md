@@ -34,7 +34,7 @@ that mix the two, as each row says.
 
 ### Analog core
 
-Every block has vdda and vssa as its last two ports, and so does `adc_core`.
+The subcircuit line is `.subckt adc_core vinp vinn refp refn ibias clk rst_l en_l d db vdda vssa`.
 
 | pin | direction | level | function |
 |---|---|---|---|
@@ -156,8 +156,8 @@ The runs are:
 | worst hold slack, fast corner (hold_fast) | routed, 5% derate | pending | | | ns | at least 0 | logic | final CI |
 | violations left by the detailed router (route_violations) | | | | pending | | at most 0 | logic | final CI |
 
-At +0.5 Vref the code is 1024 at tt, which is exactly the ideal code. The alternating
-conversions read -1228 and then 1229 (ideal -1228.8 and 1228.8). The noise rows will be an
+In CI 0259d1c the code at +0.5 Vref is 1024 at tt, which is the ideal code, and the
+alternating conversions read -1228 and then 1229 (ideal -1228.8 and 1228.8). The noise rows will be an
 estimate from .noise densities and kT/C carried by the model, not a periodic noise analysis,
 because ngspice has none and its devices are silent in transient.
 
@@ -193,7 +193,7 @@ code, sum, ovr  = held ===========================================   ...    ====
 Inside each clock, p1 (sampling) follows the high half of clk and p2 (integration) the low
 half, with non-overlap gaps between them. The comparator decides on the falling clk edge while
 p1 still holds the summer's output, so the timing of that edge matters as much as the rising
-one. The margins are the last three rows of the electrical characteristics.
+one. The nonoverlap, strobe_margin and reset_release rows give the margins.
 
 start is taken at every rising edge at which it is high, so it must be a pulse that covers
 exactly one rising edge. A start during a conversion throws that conversion away and begins a

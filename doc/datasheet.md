@@ -72,9 +72,9 @@ N = 192 builds as well. All its registers run on the rising edge of the same clk
 | sum[15:0] | out | two's complement | raw CoI sum D, at most 32640 in magnitude |
 
 In the benches the logic runs in Icarus through ngspice's d_cosim, reads d through an
-adc_bridge and drives rst_l and en_l through a dac_bridge swinging 0 to vdda. The logic is
-meant for sky130_fd_sc_hd through the kit's OpenROAD flow, which is not built yet, so its
-supply, timing and area are not characterised.
+adc_bridge and drives rst_l and en_l through a dac_bridge swinging 0 to vdda. The logic goes
+through the kit's OpenROAD flow on sky130_fd_sc_hd, and its slack and router rows are pending
+until the final CI run.
 
 ## Operating conditions
 
@@ -217,10 +217,20 @@ in reset. The reset_memory and reset_start rows show that a conversion leaves no
 
 The code is floor(2048 D / 32640 + 1/2), where D is the CoI sum of the 255 used bits, each
 weighted by the number of clocks left after it. For example, +0.5 Vref gives D near 16320 and
-code 1024. When every bit is +1, D = 32640 would give 2048, so the code saturates at +2047 and
-ovr is raised. On the negative side the forced first bit keeps D at or above -32130, so the
-most negative code is -2016 and ovr is never raised there. sum carries D itself, for a host
-that wants its own scaling.
+code 1024. sum carries D itself, for a host that wants its own scaling.
+
+Over-range is flagged on both sides, and ovr is registered and held with code and sum.
+
+| input | D | code | ovr |
+|---|---|---|---|
+| above about +Vref | 32633 or more, where the rounded code would be 2048 (32640 with every bit +1) | +2047 | 1 |
+| within the range | above -32130 and below 32633 | floor(2048 D / 32640 + 1/2) | 0 |
+| below about -0.98 Vref | -32130, with every bit after the forced d[0] = +1 at -1 | -2016 | 1 |
+
+The forced first bit keeps D from falling below 2(N - 1) - C(N, 2), which is -32130 at
+N = 256, so the code never saturates on the negative side. The logic raises ovr when D is at
+that floor, and the most negative code is -2016. Codes near the floor that still have ovr low
+are valid conversions.
 
 ## Power
 
@@ -229,7 +239,7 @@ that wants its own scaling.
 | analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 0259d1c, extracted |
 | analog supply current | tt, 1.8 V | 164 uA | from the power row |
 | energy per conversion | tt, 258 us | 76 nJ | from the power row |
-| logic power | | not estimated | the flow is not built yet |
+| logic power | | not estimated | no row measures it |
 
 The analog power is a row at tt only, so it has not been measured at the other corners. The
 core has no power-down input and draws its current whenever it is supplied, in idle as well.
@@ -315,13 +325,12 @@ From the final CI run (pending), model at slow, one unrounded code a seeded conv
   ratio stays put.
 - **Noise is an estimate.** The noise rows will come from the model, which takes .noise
   densities and kT/C from block simulations. No periodic noise analysis is run.
-- **Model, INL and 192 clocks are pending.** The real-number model and its bench are not built
-  yet, so linearity over the range rests on the one transistor point at +0.5 Vref (and the
-  two at -+0.6 Vref) until the final CI run.
-- **Logic is not signed off.** The self-checking bench against the model, the reset test under
-  signoff and the OpenROAD flow are not built yet. The RTL passes its own Icarus benches,
-  which check held results, restarts, back-to-back conversions and over-range at +-0.8 and
-  +-1.05 Vref.
+- **Model rows are pending.** Until the final CI run fills the model_agreement, INL, noise and
+  192-clock rows, linearity over the range rests on the one transistor point at +0.5 Vref and
+  the two at -+0.6 Vref.
+- **Logic rows are pending.** Until the final CI run fills the rows of the logic bench and the
+  OpenROAD flow, the RTL rests on its own Icarus benches, which check held results, restarts,
+  back-to-back conversions and over-range at +-0.8 and +-1.05 Vref.
 - **No line-frequency rejection.** The third-order sinc decimator option is not built, so the
   only filtering is the CoI's own.
 - **Offset is not trimmed.** Nothing trims or calibrates the first integrator's offset (about

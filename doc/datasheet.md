@@ -229,8 +229,7 @@ Over-range is flagged on both sides, and ovr is registered and held with code an
 
 The forced first bit keeps D from falling below 2(N - 1) - C(N, 2), which is -32130 at
 N = 256, so the code never saturates on the negative side. The logic raises ovr when D is at
-that floor, and the most negative code is -2016. Codes near the floor that still have ovr low
-are valid conversions.
+that floor, and the most negative code is -2016.
 
 ## Power
 

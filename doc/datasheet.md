@@ -259,9 +259,9 @@ The other six blocks are schematics, so the area of the whole core is not known 
 
 ![ota1](ota1.png)
 
-ota1 is built in rows, from the top the top sources, PMOS cascodes, tail, input pair (ABBA with
-end dummies, in an n-well of its own), NMOS cascodes and two rows of common-centroid folding
-sinks. The inputs, outputs and cmfb leave on the west edge towards sc1.
+ota1 is built in rows. From the top they hold the top sources, the PMOS cascodes, the tail, the
+input pair (ABBA with end dummies, in an n-well of its own), the NMOS cascodes and two rows of
+common-centroid folding sinks. The inputs, outputs and cmfb leave on the west edge towards sc1.
 
 ![sc1](sc1.png)
 
@@ -272,9 +272,10 @@ gates on its west side.
 ## Curves
 
 `make datasheet` draws these curves from the last `signoff run signoff/adc.toml` in the
-checkout (`doc/plots.py build/signoff/adc`) and prints the run's name on each. The curves are
-drawn from the final CI run and committed with it, so the pictures below are not in the
-repository yet.
+checkout (`doc/plots.py build/signoff/adc`) and prints the run's name on each, taken from
+DATASHEET_RUN when the run was made elsewhere. It stops on a missing file or a line it cannot
+read. The pictures will be drawn from the final CI run and committed with it, so they are not
+in the repository yet.
 
 ### Code error over the corners
 
@@ -316,8 +317,8 @@ From the final CI run (pending), model at slow, one unrounded code a seeded conv
   rounding of the code. Mirroring the track order and capacitor cells of the right half of the
   array would remove most of it (the design notes, Switched-capacitor networks).
 - **Six blocks are schematics.** ota2, sc2, summer, comp, clkgen and bias are simulated as
-  schematics with estimated wire capacitance between blocks, so their parasitics and the
-  core's area are estimates or unknown.
+  schematics with estimated wire capacitance between blocks, so their parasitics are
+  estimates and the area of the whole core is unknown.
 - **Extraction is capacitance only.** The drawn cells carry no extracted resistance, and they
   were checked without antenna or density rules. The MIM extraction counts about 8 fF a unit
   that the capacitor layer really shields, so Cs1 and Ci1 extract about 1.6% large while their

@@ -9,20 +9,20 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # Each bench runs once per entry, as BENCH or BENCH@N for another N
 RTL_BENCHES := tb_digital tb_digital@192 tb_cosim
 
-.PHONY: all sim test cosim layout pictures rtl-test unit signoff crossings clean
+.PHONY: all sim test cosim layout model pictures rtl-test unit signoff crossings clean
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: cosim layout
+all: cosim layout model
 
 # One conversion of +0.5 Vref at typical, on transistors with the logic in Icarus (about 20 minutes)
 sim: cosim
 	signoff sim signoff/adc.toml convert --corner tt
 
 # What CI runs
-test: cosim layout rtl-test unit signoff
+test: cosim layout model rtl-test unit signoff
 
 # Every configuration, whole; signoff's own exit status decides, and the open list is printed after it
 signoff: cosim layout
@@ -57,6 +57,18 @@ clean:
 	rm -rf build
 
 cosim: build/adc_cosim.vvp
+
+# Real-number model of the loop, built by Verilator for speed; Icarus runs the same sources
+MODEL := model/adc_loop.sv model/model_run.sv
+VERILATOR ?= verilator
+
+model: build/model/model_run
+
+build/model/model_run: $(MODEL)
+	@mkdir -p build/model
+	$(VERILATOR) --binary -j 1 -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC --top-module model_run \
+		-Mdir build/model/obj -o ../model_run $(MODEL) > build/model/verilator.log 2>&1 \
+		|| { cat build/model/verilator.log; exit 1; }
 
 build/adc_cosim.vvp: $(RTL)
 	@mkdir -p build

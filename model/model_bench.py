@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+"""Real-number model of the converter's loop: characterisation, figures and single runs."""
+
+import argparse
+import fcntl
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "model_run"
+
+
+class Failure(Exception):
+    pass
+
+
+# Model runs
+
+def build_model():
+    lock_path = ROOT / "build" / "model.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = subprocess.run(
+            ["make", "-s", "-C", str(ROOT), "model"], stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not BINARY.exists():
+        sys.stderr.write(result.stdout)
+        raise Failure("the model did not build")
+
+
+def parse_conversions(path, expected, clocks, with_bits):
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise Failure(f"cannot read {path}: {error.strerror}")
+    if len(lines) != expected:
+        raise Failure(f"{path}: {len(lines)} conversions, expected {expected}")
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != 5 + (clocks if with_bits else 0):
+            raise Failure(f"{path}:{number}: {len(fields)} fields")
+        try:
+            row = {
+                "u": float(fields[0]),
+                "total": int(fields[1]),
+                "code": int(fields[2]),
+                "ovr": int(fields[3]),
+                "estimate": float(fields[4]),
+            }
+            if with_bits:
+                row["bits"] = [int(bit) for bit in fields[5:]]
+        except ValueError:
+            raise Failure(f"{path}:{number}: unreadable conversion")
+        rows.append(row)
+    return rows
+
+
+def run_model(workdir, inputs=None, grid=None, clocks=256, params=None, seed=None,
+              repeats=1, with_bits=False):
+    """Conversions of a list of inputs or of a grid (start, step, count), in units of Vref."""
+    build_model()
+    workdir = pathlib.Path(workdir)
+    handle, out_name = tempfile.mkstemp(prefix="model_", suffix=".txt", dir=workdir)
+    os.close(handle)
+    out_path = pathlib.Path(out_name)
+    command = [str(BINARY), f"+out={out_path}", f"+clocks={clocks}", f"+repeats={repeats}"]
+    in_path = None
+    if grid is not None:
+        start, step, count = grid
+        command += [f"+grid_start={start!r}", f"+grid_step={step!r}", f"+grid_count={count}"]
+        expected = count * repeats
+    else:
+        handle, in_name = tempfile.mkstemp(prefix="inputs_", suffix=".txt", dir=workdir)
+        os.close(handle)
+        in_path = pathlib.Path(in_name)
+        in_path.write_text("".join(f"{value!r}\n" for value in inputs))
+        command.append(f"+inputs={in_path}")
+        expected = len(inputs) * repeats
+    if params is not None:
+        command.append(f"+params={params}")
+    if seed is not None:
+        command.append(f"+seed={seed}")
+    if with_bits:
+        command.append("+bits")
+    try:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True)
+        if result.returncode != 0 or "%Error" in result.stdout or "FATAL" in result.stdout:
+            sys.stderr.write(result.stdout)
+            raise Failure("the model run failed")
+        return parse_conversions(out_path, expected, clocks, with_bits)
+    finally:
+        out_path.unlink(missing_ok=True)
+        if in_path is not None:
+            in_path.unlink(missing_ok=True)
+
+
+# Entry points
+
+def read_inputs(path):
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise Failure(f"cannot read {path}: {error.strerror}")
+    tokens = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 1:
+            raise Failure(f"{path}:{number}: one input a line")
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise Failure(f"{path}:{number}: not a number: {fields[0]}")
+        if value != value or abs(value) == float("inf"):
+            raise Failure(f"{path}:{number}: not a finite number: {fields[0]}")
+        tokens.append((fields[0], value))
+    if not tokens:
+        raise Failure(f"{path}: no inputs")
+    return tokens
+
+
+def command_streams(arguments):
+    if arguments.clocks < 2:
+        raise Failure("clocks must be at least 2")
+    tokens = read_inputs(arguments.inputs)
+    with tempfile.TemporaryDirectory() as workdir:
+        rows = run_model(workdir, inputs=[value for _, value in tokens], clocks=arguments.clocks,
+                         seed=arguments.seed, with_bits=True)
+    lines = []
+    for (token, _), row in zip(tokens, rows):
+        bits = " ".join(str(bit) for bit in row["bits"])
+        lines.append(f"{token} {row['total']} {row['code']} {row['ovr']} {bits}\n")
+    pathlib.Path(arguments.out).write_text("".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    streams = commands.add_parser("streams", help="ideal model, bit streams of given inputs")
+    streams.add_argument("--inputs", required=True)
+    streams.add_argument("--clocks", type=int, default=256)
+    streams.add_argument("--out", required=True)
+    streams.add_argument("--seed", type=int)
+    streams.set_defaults(run=command_streams)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except Failure as error:
+        sys.stderr.write(f"model_bench: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

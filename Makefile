@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # Each bench runs once per entry, as BENCH or BENCH@N for another N
 RTL_BENCHES := tb_digital tb_digital@192 tb_cosim
 
-.PHONY: all sim test cosim layout model pictures rtl-test unit signoff crossings clean
+.PHONY: all sim test cosim layout model model-sweep pictures rtl-test unit signoff crossings clean
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -52,6 +52,13 @@ crossings: cosim layout
 		signoff sim crossings/crossings.toml $$bench | tee build/crossings/$$bench.txt; \
 	done
 	signoff sim crossings/cm_ends.toml convert | tee build/crossings/cm_ends.txt
+
+# Outside CI: whole conversions at slow of -0.6, -0.3, 0, +0.3 and +0.6 Vref, to set beside
+# the model's codes (about 25 minutes of one core each)
+model-sweep: cosim layout model
+	@mkdir -p build/crossings
+	signoff sim crossings/model_sweep.toml sweep -j 4 --out build/signoff/model_sweep \
+		| tee build/crossings/model_sweep.txt
 
 clean:
 	rm -rf build

@@ -34,6 +34,9 @@ module adc_loop;
     real transfer2 = 1.0;
     real offset1 = 0.0;
     real injection1 = 0.0;
+    real offset2 = 0.0;
+    real v1_start = 0.0;
+    real v2_start = 0.0;
     real comparator_offset = 0.0;
 
     // Noise
@@ -41,6 +44,7 @@ module adc_loop;
     real ota1_white_rms = 0.0;
     real ota2_white_rms = 0.0;
     real ota1_flicker_rms = 0.0;
+    real ota2_flicker_rms = 0.0;
     real noise_on = 0.0;
 
     // Results of the last conversion
@@ -129,7 +133,8 @@ module adc_loop;
         real kt;
         real sample1_rms;
         real sample2_rms;
-        real flicker;
+        real flicker1;
+        real flicker2;
         real y;
         real d;
         real x;
@@ -145,10 +150,11 @@ module adc_loop;
         // with the OTA's white noise over its noise bandwidth
         sample1_rms = $sqrt(2.0 * (2.0 * kt / cs1) + ota1_white_rms * ota1_white_rms);
         sample2_rms = $sqrt(2.0 * (2.0 * kt / cs2) + ota2_white_rms * ota2_white_rms);
-        flicker = noise_on != 0.0 ? ota1_flicker_rms * normal() : 0.0;
+        flicker1 = noise_on != 0.0 ? ota1_flicker_rms * normal() : 0.0;
+        flicker2 = noise_on != 0.0 ? ota2_flicker_rms * normal() : 0.0;
 
-        v1 = 0.0;
-        v2 = 0.0;
+        v1 = v1_start;
+        v2 = v2_start;
         for (int k = 0; k < clocks; k++) begin
             // Summer and comparator
             y = summer_gain * (a1 * v1 + a2 * v2) + comparator_offset;
@@ -156,13 +162,13 @@ module adc_loop;
             d = bits[k] ? 1.0 : -1.0;
 
             // First integrator
-            x = u * vref + offset1 + injection1 + flicker - d * vref;
+            x = u * vref + offset1 + injection1 + flicker1 - d * vref;
             if (noise_on != 0.0) x += sample1_rms * normal();
             v1_next = v1 - b * v1 / ota1_gain(v1)
                       + transfer1 * b * (1.0 + transfer1_slope * (x < 0.0 ? -x : x)) * x;
 
             // Second integrator
-            x = v1;
+            x = v1 + offset2 + flicker2;
             if (noise_on != 0.0) x += sample2_rms * normal();
             v2 = v2 - c1 * v2 / ota2_gain(v2) + transfer2 * c1 * x;
 
@@ -187,9 +193,12 @@ module adc_loop;
             line = "";
             if ($fgets(line, fd) == 0) break;
             if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-            fields = $sscanf(line, "%s %f %f", name, value, extra);
-            if (fields < 2) $fatal(1, "%s: unreadable line: %s", path, line);
+            // Simulators differ in what $sscanf returns for a short line, so the format
+            // follows the name
+            name = "";
+            if ($sscanf(line, "%s", name) != 1) $fatal(1, "%s: unreadable line: %s", path, line);
             if (name == "gain1" || name == "gain2") begin
+                fields = $sscanf(line, "%s %f %f", name, value, extra);
                 if (fields != 3) $fatal(1, "%s: %s needs volts and gain", path, name);
                 if (name == "gain1") begin
                     if (gain1_points == MAX_TABLE) $fatal(1, "%s: gain1 table too long", path);
@@ -203,6 +212,8 @@ module adc_loop;
                     gain2_points++;
                 end
             end else begin
+                fields = $sscanf(line, "%s %f", name, value);
+                if (fields != 2) $fatal(1, "%s: unreadable line: %s", path, line);
                 case (name)
                     "vref": vref = value;
                     "cs1": cs1 = value;
@@ -217,11 +228,15 @@ module adc_loop;
                     "transfer2": transfer2 = value;
                     "offset1": offset1 = value;
                     "injection1": injection1 = value;
+                    "offset2": offset2 = value;
+                    "v1_start": v1_start = value;
+                    "v2_start": v2_start = value;
                     "comparator_offset": comparator_offset = value;
                     "temperature": temperature = value;
                     "ota1_white_rms": ota1_white_rms = value;
                     "ota2_white_rms": ota2_white_rms = value;
                     "ota1_flicker_rms": ota1_flicker_rms = value;
+                    "ota2_flicker_rms": ota2_flicker_rms = value;
                     default: $fatal(1, "%s: unknown parameter %s", path, name);
                 endcase
             end

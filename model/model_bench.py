@@ -3,11 +3,19 @@
 
 import argparse
 import fcntl
+import json
+import math
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import characterise  # noqa: E402
+import measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "model_run"
@@ -15,6 +23,16 @@ BINARY = ROOT / "build" / "model" / "model_run"
 
 class Failure(Exception):
     pass
+
+
+# Sweeps of the figures
+SPAN = 0.66
+STEP = measure.LSB / 64
+NOISE_INPUT = 0.0
+NOISE_CONVERSIONS = 2000
+NOISE_SEED = 1
+CLOCKS = 256
+SHORT_CLOCKS = 192
 
 
 # Model runs
@@ -100,7 +118,91 @@ def run_model(workdir, inputs=None, grid=None, clocks=256, params=None, seed=Non
             in_path.unlink(missing_ok=True)
 
 
+# Characterisation at the corner of the run
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not pathlib.Path(folder).is_dir():
+        raise Failure("SIGNOFF_DIR is not set to a folder")
+    return pathlib.Path(folder)
+
+
+def characterised_params(workdir):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise Failure("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    try:
+        params, record = characterise.characterise(workdir, header, netlist)
+    except characterise.Failure as error:
+        raise Failure(str(error))
+    path = workdir / "params.txt"
+    characterise.write_params(path, params, record)
+    (workdir / "characterisation.json").write_text(json.dumps(record, indent=1))
+    return path, params
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def grid(span, step):
+    count = int(math.floor(2 * span / step + 1e-9)) + 1
+    return (-span, step, count)
+
+
+def figures(workdir, params_path, vref):
+    """inl_lsb, noise_uv and err192_lsb of the model, with transfer.txt and noise.txt."""
+    sweep = grid(SPAN, STEP)
+    rows = run_model(workdir, grid=sweep, clocks=CLOCKS, params=params_path)
+    levels = measure.transition_levels(sweep[0], sweep[1], [row["code"] for row in rows])
+    errors = measure.inl(levels)
+    with open(workdir / "transfer.txt", "w") as handle:
+        handle.write("code level_vref inl_lsb\n")
+        for code in sorted(levels):
+            handle.write(f"{code} {levels[code]:.9f} {errors[code]:.4f}\n")
+
+    rows = run_model(workdir, inputs=[NOISE_INPUT], clocks=CLOCKS, params=params_path,
+                     seed=NOISE_SEED, repeats=NOISE_CONVERSIONS)
+    estimates = [row["estimate"] for row in rows]
+    with open(workdir / "noise.txt", "w") as handle:
+        handle.write(f"estimate_lsb at u = {NOISE_INPUT} Vref, seed {NOISE_SEED}\n")
+        for value in estimates:
+            handle.write(f"{value:.6f}\n")
+
+    rows = run_model(workdir, grid=sweep, clocks=SHORT_CLOCKS, params=params_path)
+    short = measure.code_errors([row["u"] for row in rows], [row["code"] for row in rows])
+
+    return {
+        "inl_lsb": measure.worst(errors.values()),
+        "noise_uv": measure.noise_rms(estimates, vref),
+        "err192_lsb": measure.worst(short),
+    }
+
+
 # Entry points
+
+def command_figures(arguments):
+    workdir = run_folder()
+    params_path, params = characterised_params(workdir)
+    try:
+        results = figures(workdir, params_path, params["vref"])
+    except measure.Failure as error:
+        raise Failure(str(error))
+    (workdir / "model_cpu.txt").write_text(f"cpu_seconds {cpu_seconds():.1f}\n")
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+
+
+def command_code(arguments):
+    workdir = run_folder()
+    params_path, _ = characterised_params(workdir)
+    rows = run_model(workdir, inputs=[arguments.input], clocks=CLOCKS, params=params_path)
+    pathlib.Path(arguments.out).write_text(f"{rows[0]['code']}\n")
+    (workdir / "model_code_cpu.txt").write_text(f"cpu_seconds {cpu_seconds():.1f}\n")
+
 
 def read_inputs(path):
     try:
@@ -150,6 +252,14 @@ def main(argv=None):
     streams.add_argument("--out", required=True)
     streams.add_argument("--seed", type=int)
     streams.set_defaults(run=command_streams)
+
+    figures_command = commands.add_parser("figures", help="characterise, then the model's figures")
+    figures_command.set_defaults(run=command_figures)
+
+    code = commands.add_parser("code", help="characterise, then one conversion")
+    code.add_argument("--input", type=float, required=True)
+    code.add_argument("--out", required=True)
+    code.set_defaults(run=command_code)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,0 +1,56 @@
+characterise_step: step transient of the first integrator, for the real-number model
+* model/model_bench.py fills in the header and the netlist and reads what this deck writes.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/benches/drivers.inc
+
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
+Rbias vdd ibias 10meg
+Vrefp refp_s 0 {0.9 + vref/2}
+Rrefp refp_s refp 10
+Vrefn refn_s 0 {0.9 - vref/2}
+Rrefn refn_s refn 10
+
+* Reset lasts 30 clocks, because from the operating point the SC-CMFB needs up to 25 us to
+* bring the outputs down to vcm. Clock 0 starts at 30 us.
+Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+Rclk clk_s clk 50
+Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0)
+Ven en_l 0 0
+
+* d is +1 in reset, then -1, +1, -1 in clocks 0 to 2, changing 3 ns after each strobe,
+* through copies of the comparator's output inverters
+Vdn dn 0 pwl(0 0 30.503u 0 30.504u {vdd} 31.503u {vdd} 31.504u 0 32.503u 0 32.504u {vdd})
+Vdbn dbn 0 pwl(0 {vdd} 30.503u {vdd} 30.504u 0 31.503u 0 31.504u {vdd} 32.503u {vdd} 32.504u 0)
+Xdd dn d vdd 0 dbit
+Xddb dbn db vdd 0 dbit
+
+* u = 0 in clocks 0 and 1, +0.66 Vref in clock 2; the input moves in p2 of clock 1,
+* while Cs1 sits on the references
+Vinp inp_s 0 pwl(0 0.9 31.7u 0.9 31.71u {0.9 + 0.33*vref})
+Rinp inp_s vinp 1k
+Vinn inn_s 0 pwl(0 0.9 31.7u 0.9 31.71u {0.9 - 0.33*vref})
+Rinn inn_s vinn 1k
+
+Xbias ibias ib1 ib2 vbpc vbnc vcm vcmi vbcm vdd 0 bias
+Xclk clk rst_l en_l p1 p1b p1d p1db p2 p2b p2d p2db strobe rst rstb vdd 0 clkgen
+Xint1 vinp vinn refp refn vcm vcmi vbcm d db rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
++ o1p o1n ib1 vbpc vbnc vdd 0 integ1
+Xint2 o1p o1n vcm vcmi vbcm rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
++ o2p o2n ib2 vbpc vbnc vdd 0 integ2
+Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
+Xcomp yp yn strobe rst dc dcb vdd 0 comp
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
+tran 1n 33.5u 0 20n
+wrdata tran.txt v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
+echo "characterise: done"
+.endc
+.end

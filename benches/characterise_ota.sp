@@ -25,7 +25,7 @@ Es1p s1p 0 vol='v(vcmif) + 0.5*(v(tgt1) - v(f1op) + v(f1on))'
 Es1n s1n 0 vol='v(vcmif) - 0.5*(v(tgt1) - v(f1op) + v(f1on))'
 Rs1p s1p f1ps 1e9 noisy=0
 Rs1n s1n f1ns 1e9 noisy=0
-Ec1 f1cm 0 vol='v(vbcmf) + 20*((v(f1op) + v(f1on))/2 - v(vcmf))'
+Ec1 f1cm 0 vol='v(vbcmf) + 100*((v(f1op) + v(f1on))/2 - v(vcmf))'
 Xnet1 f1ps f1ns f1op f1on network1
 
 Vtgt2 tgt2 0 dc 0
@@ -36,7 +36,7 @@ Es2p s2p 0 vol='v(vcmif) + 0.5*(v(tgt2) - v(f2op) + v(f2on))'
 Es2n s2n 0 vol='v(vcmif) - 0.5*(v(tgt2) - v(f2op) + v(f2on))'
 Rs2p s2p f2ps 1e9 noisy=0
 Rs2n s2n f2ns 1e9 noisy=0
-Ec2 f2cm 0 vol='v(vbcmf) + 20*((v(f2op) + v(f2on))/2 - v(vcmf))'
+Ec2 f2cm 0 vol='v(vbcmf) + 100*((v(f2op) + v(f2on))/2 - v(vcmf))'
 Xnet2 f2ps f2ns f2op f2on network2
 
 * one unit of each capacitor size, to read its value at this corner

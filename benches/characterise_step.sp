@@ -49,6 +49,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
+* Gear integration: with the trapezoidal rule the held outputs ring by tens of microvolts
+* from one time point to the next, and at slow the ringing flipped clkgen's rst latch when
+* p1 fell in clock 3.
+option method=gear
 tran 1n 33.5u 0 20n
 wrdata tran.txt v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 echo "characterise: done"

@@ -21,9 +21,8 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Step transient: clock 0 starts at 30 us, V1[k] and V2[k] are read in p1 of clock k.
-# Each read is the mean over a window of p1, because the trapezoidal rule rings by a few
-# tens of microvolts from one time point to the next on the held outputs.
+# Step transient: clock 0 starts at 30 us, V1[k] and V2[k] are read in p1 of clock k, each
+# as the mean over a window of p1.
 CLOCK_ZERO = 30e-6
 CLOCK = 1e-6
 READ_WINDOW = (0.2e-6, 0.47e-6)
@@ -31,6 +30,9 @@ STEP_BITS = (-1, 1, -1)
 
 # Settled common mode: every read within this of vdd/2, and still by this much at the end
 CM_TOLERANCE = 10e-3
+
+# Differential output range that a gain table must cover: V2 reaches about 0.82 V
+MIN_SWING = 0.85
 CM_DRIFT = 2e-3
 
 
@@ -202,8 +204,22 @@ def gain_table(path):
     """Secant gain against differential output, and the offset at zero output."""
     table = read_columns(path, ["vod", "vid", "cm"])
     vod, vid, cm = table["vod"], table["vid"], table["cm"]
-    if numpy.max(numpy.abs(cm)) > CM_TOLERANCE:
-        raise Failure(f"{path}: output common mode off by {1e3 * numpy.max(numpy.abs(cm)):.1f} mV")
+
+    # Keep the stretch around zero output where the fixture holds the common mode, which
+    # must cover the loop's swings
+    held = numpy.abs(cm) <= CM_TOLERANCE
+    centre = int(numpy.argmin(numpy.abs(vod)))
+    if not held[centre]:
+        raise Failure(f"{path}: output common mode off by {1e3 * cm[centre]:.1f} mV at zero output")
+    low = centre
+    while low > 0 and held[low - 1]:
+        low -= 1
+    high = centre
+    while high < len(vod) - 1 and held[high + 1]:
+        high += 1
+    vod, vid = vod[low:high + 1], vid[low:high + 1]
+    if min(-vod[0], vod[-1]) < MIN_SWING:
+        raise Failure(f"{path}: common mode held only from {vod[0]:.2f} to {vod[-1]:.2f} V")
     if numpy.any(numpy.diff(vod) <= 0) or numpy.any(numpy.diff(vid) <= 0):
         raise Failure(f"{path}: output or input not monotonic in the sweep")
     offset = float(numpy.interp(0.0, vod, vid))

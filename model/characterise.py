@@ -321,16 +321,22 @@ def step_transient(path, gains1, gains2, b, c1):
     if numpy.max(table["v(rst)"][released]) > vdd / 2:
         raise Failure(f"{path}: rst rose again after clock 0 began")
 
-    # The common mode must have settled before any step counts
-    cm = []
-    for moment in [CLOCK_ZERO - 0.65e-6] + moments:
-        for p, n in (("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)")):
-            cm.append((at(p, moment) + at(n, moment)) / 2 - vdd / 2)
+    # The common mode must have settled in reset before any step counts: no drift over the
+    # last two reset clocks, and within bounds through the steps, where it moves a little
+    # with the differential swing
+    pairs = (("v(o1p)", "v(o1n)"), ("v(o2p)", "v(o2n)"))
+
+    def common_mode(moment):
+        return [(at(p, moment) + at(n, moment)) / 2 - vdd / 2 for p, n in pairs]
+
+    early = common_mode(CLOCK_ZERO - 2.65e-6)
+    late = common_mode(CLOCK_ZERO - 0.65e-6)
+    drift = max(abs(a - b) for a, b in zip(early, late))
+    if drift > CM_DRIFT:
+        raise Failure(f"{path}: output common mode still moving by {1e3 * drift:.2f} mV in reset")
+    cm = late + [value for moment in moments for value in common_mode(moment)]
     if max(abs(value) for value in cm) > CM_TOLERANCE:
         raise Failure(f"{path}: output common mode {1e3 * max(cm, key=abs):.1f} mV off vdd/2")
-    drift = max(abs(cm[-2] - cm[0]), abs(cm[-1] - cm[1]))
-    if drift > CM_DRIFT:
-        raise Failure(f"{path}: output common mode still moving by {1e3 * drift:.2f} mV")
 
     v1 = [mean("v(o1p)", k) - mean("v(o1n)", k) for k in clocks]
     v2 = [mean("v(o2p)", k) - mean("v(o2n)", k) for k in clocks]

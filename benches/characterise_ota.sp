@@ -60,6 +60,10 @@ let vid = v(f2pg) - v(f2ng)
 let cm = (v(f2op) + v(f2on))/2 - v(vcmf)
 wrdata dc_ota2.txt vod vid cm
 
+* cmfb of each OTA with its outputs at vcm, which starts the step transient settled
+op
+wrdata cmfb_op.txt v(f1cm) v(f2cm)
+
 * Noise of each OTA in its network: input-referred density, and the summing node's own noise
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 noise v(f1op, f1on) vser1 dec 20 1 1g

@@ -14,25 +14,30 @@ Rrefp refp_s refp 10
 Vrefn refn_s 0 {0.9 - vref/2}
 Rrefn refn_s refn 10
 
-* Reset lasts 30 clocks, because from the operating point the SC-CMFB needs up to 25 us to
-* bring the outputs down to vcm. Clock 0 starts at 30 us.
+* cmfb of both integrators starts where the OTA deck found it with the outputs at vcm, so a
+* few reset clocks settle the common mode; from the operating point alone the SC-CMFB needs
+* up to 25 us. Clock 0 starts at t0.
+.param t0 = $CLOCK_ZERO
+$CMFB_IC
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
-Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0)
+Vrstl rst_l 0 pwl(0 {vdd} {t0 + 3n} {vdd} {t0 + 4n} 0)
 Ven en_l 0 0
 
 * d is +1 in reset, then -1, +1, -1 in clocks 0 to 2, changing 3 ns after each strobe,
 * through copies of the comparator's output inverters
-Vdn dn 0 pwl(0 0 30.503u 0 30.504u {vdd} 31.503u {vdd} 31.504u 0 32.503u 0 32.504u {vdd})
-Vdbn dbn 0 pwl(0 {vdd} 30.503u {vdd} 30.504u 0 31.503u 0 31.504u {vdd} 32.503u {vdd} 32.504u 0)
+Vdn dn 0 pwl(0 0 {t0 + 503n} 0 {t0 + 504n} {vdd} {t0 + 1503n} {vdd} {t0 + 1504n} 0
++ {t0 + 2503n} 0 {t0 + 2504n} {vdd})
+Vdbn dbn 0 pwl(0 {vdd} {t0 + 503n} {vdd} {t0 + 504n} 0 {t0 + 1503n} 0 {t0 + 1504n} {vdd}
++ {t0 + 2503n} {vdd} {t0 + 2504n} 0)
 Xdd dn d vdd 0 dbit
 Xddb dbn db vdd 0 dbit
 
 * u = 0 in clocks 0 and 1, +0.66 Vref in clock 2; the input moves in p2 of clock 1,
 * while Cs1 sits on the references
-Vinp inp_s 0 pwl(0 0.9 31.7u 0.9 31.71u {0.9 + 0.33*vref})
+Vinp inp_s 0 pwl(0 0.9 {t0 + 1.7u} 0.9 {t0 + 1.71u} {0.9 + 0.33*vref})
 Rinp inp_s vinp 1k
-Vinn inn_s 0 pwl(0 0.9 31.7u 0.9 31.71u {0.9 - 0.33*vref})
+Vinn inn_s 0 pwl(0 0.9 {t0 + 1.7u} 0.9 {t0 + 1.71u} {0.9 - 0.33*vref})
 Rinn inn_s vinn 1k
 
 Xbias ibias ib1 ib2 vbpc vbnc vcm vcmi vbcm vdd 0 bias
@@ -53,7 +58,7 @@ save v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 * from one time point to the next, and at slow the ringing flipped clkgen's rst latch when
 * p1 fell in clock 3.
 option method=gear
-tran 1n 33.5u 0 20n
+tran 1n $STOP 0 20n
 wrdata tran.txt v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 echo "characterise: done"
 .endc

@@ -23,7 +23,8 @@ set ngbehavior=hsa
 
 # Step transient: clock 0 starts at 30 us, V1[k] and V2[k] are read in p1 of clock k, each
 # as the mean over a window of p1.
-CLOCK_ZERO = 30e-6
+CLOCK_ZERO = 10e-6
+STOP = CLOCK_ZERO + 3.5e-6
 CLOCK = 1e-6
 READ_WINDOW = (0.2e-6, 0.47e-6)
 STEP_BITS = (-1, 1, -1)
@@ -136,22 +137,13 @@ def network_lines(groups):
 
 # Running the deck
 
-def write_decks(workdir, header, netlist, groups):
-    sizes = sorted({size for pairs in groups.values() for size in pairs})
-    units, analysis = unit_lines(sizes)
-    networks = workdir / "networks.inc"
-    networks.write_text(network_lines(groups))
-    decks = []
-    for template in (OTA_DECK, STEP_DECK):
-        text = template.read_text()
-        for key, value in (("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist),
-                           ("$NETWORKS", str(networks)), ("$ROOT", str(ROOT)),
-                           ("$UNITS", units), ("$UNIT_AC", analysis)):
-            text = text.replace(key, value)
-        deck = workdir / template.name
-        deck.write_text(text)
-        decks.append(deck)
-    return decks, sizes
+def fill(template, workdir, replacements):
+    text = template.read_text()
+    for key, value in replacements:
+        text = text.replace(key, value)
+    deck = workdir / template.name
+    deck.write_text(text)
+    return deck
 
 
 def run_ngspice(workdir, deck, timeout):
@@ -375,9 +367,20 @@ def step_transient(path, gains1, gains2, b, c1):
 def characterise(workdir, header, netlist, clocks=256, timeout=600):
     workdir = pathlib.Path(workdir)
     groups = capacitor_groups(netlist)
-    decks, sizes = write_decks(workdir, header, netlist, groups)
-    for deck in decks:
-        run_ngspice(workdir, deck, timeout)
+    sizes = sorted({size for pairs in groups.values() for size in pairs})
+    units, analysis = unit_lines(sizes)
+    networks = workdir / "networks.inc"
+    networks.write_text(network_lines(groups))
+    common = [("$SIGNOFF_HEADER", header), ("$SIGNOFF_NETLIST", netlist), ("$ROOT", str(ROOT))]
+    deck = fill(OTA_DECK, workdir, common + [("$NETWORKS", str(networks)), ("$UNITS", units),
+                                             ("$UNIT_AC", analysis)])
+    run_ngspice(workdir, deck, timeout)
+
+    cmfb = read_columns(workdir / "cmfb_op.txt", ["v(f1cm)", "v(f2cm)"])
+    start = f".ic v(xint1.cmfb)={float(cmfb['v(f1cm)'][0])!r} v(xint2.cmfb)={float(cmfb['v(f2cm)'][0])!r}"
+    deck = fill(STEP_DECK, workdir, common + [("$CLOCK_ZERO", f"{CLOCK_ZERO!r}"),
+                                              ("$STOP", f"{STOP!r}"), ("$CMFB_IC", start)])
+    run_ngspice(workdir, deck, timeout)
 
     units = read_columns(workdir / "units.txt", [f"cunit{i}" for i in range(len(sizes))])
     unit_value = {size: float(units[f"cunit{i}"][0]) for i, size in enumerate(sizes)}

@@ -108,7 +108,8 @@ module adc_loop;
     endtask
 
     // Scaling, as in adc_digital
-    // code + 2048 = floor((4096 (D + C) + C) / 2C), saturated at 4095 with ovr.
+    // code + 2048 = floor((4096 (D + C) + C) / 2C), saturated at 4095 with ovr, and ovr
+    // also at the floor of D.
     task automatic decimate(input int clocks);
         longint c;
         longint offset_code;
@@ -118,6 +119,9 @@ module adc_loop;
         offset_code = ((total + c) * 4096 + c) / (2 * c);
         ovr = offset_code > 4095;
         code = ovr ? 2047 : int'(offset_code) - 2048;
+
+        // Negative over-range: d[0] is forced, so D never falls below -C + 2(N-1)
+        if (total <= 2 * (clocks - 1) - c) ovr = 1;
     endtask
 
     // Unrounded estimate in LSB, from D and the second integrator's residue

@@ -23,7 +23,7 @@ set ngbehavior=hsa
 
 # Step transient: clock 0 starts at 30 us, V1[k] and V2[k] are read in p1 of clock k, each
 # as the mean over a window of p1.
-CLOCK_ZERO = 10e-6
+CLOCK_ZERO = 16e-6
 STOP = CLOCK_ZERO + 3.5e-6
 CLOCK = 1e-6
 READ_WINDOW = (0.2e-6, 0.47e-6)

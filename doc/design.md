@@ -280,6 +280,150 @@ at the default tolerances. The time step is limited to 50 ns, not 10 ns: at tt t
 same code (1024) with 12% fewer time points (140k against 158k for a conversion, about 550
 a clock, nearly all at the clock edges).
 
+## Model
+
+The real-number model (`model/adc_loop.sv`) runs the loop of the first section clock by
+clock, with the non-idealities that the block characterisation measures at the same corner.
+Verilator builds it for the benches (`make model`), and Icarus runs the same sources. For
+clock k, with u and V in volts:
+
+    y[k]    = g (a1 V1[k] + a2 V2[k]) + vos,c
+    d[k]    = sign(y[k]),  d[0] = +1 forced
+    x1[k]   = u + vos,1 + qinj,1 + f1 + n1[k] - d[k] Vref
+    V1[k+1] = V1[k] - b V1[k] / A1(V1[k]) + t1 b (1 + s1 |x1[k]|) x1[k]
+    x2[k]   = V1[k] + vos,2 + f2 + n2[k]
+    V2[k+1] = V2[k] - c1 V2[k] / A2(V2[k]) + t2 c1 x2[k]
+
+The leakage term is the summing-node error that holds the output, V / A(V), times the
+charge ratio, so the gain may fall with the swing. t1 and s1 are the charge-transfer gain
+of the first integrator and its dependence on the step, which is where incomplete settling
+and slewing show. D, the code and ovr come from the bits exactly as in adc_digital.
+
+| parameter | source at each corner |
+|---|---|
+| b = Cs1/Ci1, c1 = Cs2/Ci2, a1, a2 | MIM units of sc1, sc2 and the summer, found in the netlist by their nodes; each unit size is measured by a one-point .ac at the corner |
+| A1(V), A2(V) | DC sweep of each OTA's differential output from -1 V to +1 V with its own bias block, held by a noiseless servo through 1 Gohm (a fixture), secant gain V / (vid(V) - vid(0)) |
+| vos,1, vos,2 | the same sweeps, vid at zero output |
+| t1, s1, qinj,1 | step transient of integ1 with its real switches, clocks, second integrator, summer and comparator: steps of +Vref and -Vref at u = 0, then +1.66 Vref |
+| t2, V1[0], V2[0] | the same transient |
+| n1, n2 | per clock: 2 kT/Cs in p1 and again in p2, plus the OTA's white density over the noise bandwidth of its summing node |
+| f1, f2 | one draw a conversion: flicker above the white floor from 1 Hz, through the CoI weights |
+| vos,c, g | not characterised: the nominal comparator is symmetric, so its offset is zero, and g only scales y against vos,c |
+
+The offset from the transient counts the OTA's offset and the charge injection of the
+switches together, and qinj,1 is what is left once the OTA's own offset is taken out. A
+comparator offset only moves y, so the loop carries it in V2 and D moves by a small fraction
+of an LSB: in the model 20 mV (about 3 sigma of the comparator) moves D by at most 2 of
+32640, or 0.13 LSB, over 41 inputs from -0.6 to +0.6 Vref.
+
+The characterisation lives in two decks, `benches/characterise_ota.sp` (the OTAs in their p2
+feedback networks, DC and .noise) and `benches/characterise_step.sp` (the step transient).
+`model/model_bench.py` writes both into the run folder with the corner's header and netlist,
+so ota1 and sc1 come from the extracted layout. The OTA deck runs first and also finds each
+OTA's cmfb voltage with its outputs at vcm. The step transient starts both cmfb nodes there
+(.ic), which lets 16 reset clocks do what 30 do from the plain operating point. The start
+is not exact (at slow_cold the output common mode begins 0.39 V high), but it decays within
+about two clocks per factor of e, against the slow start of the SC-CMFB from the plain
+operating point. Every
+figure is refused unless the output common mode of both integrators moves by less than 0.5
+mV over the last two reset clocks and stays within 10 mV of vdd/2 through the steps, and
+unless rst stays low from clock 0 on. At slow, a 10-clock start with .ic and a 30-clock start
+without it gave offsets within 22 uV of each other and the same transfer gains to 3e-5.
+The step deck runs with Gear integration (see the design failures). The OTA noise is taken with the default sparse solver. A zero-volt source in
+series with one OTA input gives the input-referred density, and the summing node's own
+noise over that density gives the noise bandwidth. The feedback networks load each OTA
+with Cc only, not with its extracted wiring, so the bandwidth and with it the OTA's share
+of the noise are somewhat high.
+
+### Figures
+
+The model bench is `signoff sim signoff/adc.toml model`. It prints inl_lsb, the largest
+INL over -0.66 to +0.66 Vref from code transition levels (code density on a grid of 1/64
+LSB, noise off) against a least-squares line, noise_uv, the spread of 2000 seeded
+conversions at mid-scale, and err192_lsb, the largest code error over the same grid in 192
+clocks. The noise is taken on the estimate before rounding, 2048 (D/C + V2[N] / (c1 b Vref
+C)) with C = C(N,2), because D alone moves in steps of about 55 uV at the input, more than
+the noise itself. In the ideal loop this estimate equals u exactly. The run folder keeps
+transfer.txt (code, transition level in Vref, INL) and noise.txt (one estimate in LSB per
+conversion). All figures below come from the model with its parameters characterised on
+the extracted first integrator.
+
+| figure | limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| inl_lsb | at most 1 at slow | 0.126 | 0.114 | 0.157 | 0.126 |
+| noise_uv | at most 40 at slow (stretch 15) | 15.8 | 17.3 | 14.1 | 13.0 |
+| err192_lsb | stretch, at most 1 | 1.46 | 1.48 | 1.45 | 1.38 |
+| model code at +0.5 Vref (estimate) | | 1025 (1024.61) | 1024 (1024.46) | 1025 (1024.81) | 1025 (1024.52) |
+| transistor code at +0.5 Vref, convert bench | | 1024 | 1024 | 1025 | 1024 |
+
+The characterised parameters behind them:
+
+| parameter | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| Cs1 (pF) | 1.018 | 1.148 | 0.895 | 1.148 |
+| A1 at zero and at 0.5 V differential | 6131, 5935 | 5358, 4748 | 6200, 6100 | 6847, 6664 |
+| offset and injection of integ1, vos,1 + qinj,1 (uV) | 247 | 219 | 294 | 212 |
+| step dependence s1 (per volt) | 7.5e-5 | -4.3e-5 | 2.1e-4 | 6.5e-5 |
+| OTA1 white noise per clock (uV) and noise bandwidth (MHz) | 149, 62 | 169, 55 | 128, 72 | 116, 64 |
+| OTA1 flicker per conversion (uV) | 6.9 | 7.1 | 6.1 | 6.2 |
+
+The OTA's own offset is zero in these nominal netlists, so the whole vos,1 + qinj,1 comes
+from the switches and the extracted layout. The model's estimate sits about half an LSB
+above the ideal 1024 at +0.5 Vref, which is that offset, so its rounded code falls on 1024
+or 1025 by a few tenths of an LSB.
+
+The INL stays near 0.1 LSB at every corner, well inside the 1 LSB row. It is not set by
+the OTA gain. With OTA1's gain cut to about 400 at 0.5 V of swing (a test with a weakened
+vbnc reference) the INL barely moved, because leakage acts almost like a gain error. What
+does move it is a charge transfer that depends on the step: an s1 of -0.2% per volt already
+gives 0.5 LSB, and -1% per volt gives 2.2 LSB. The characterised s1 is at most 0.02% per volt
+at every corner. The 192-clock error misses its 1 LSB stretch at every corner. The ideal
+loop already gives 0.95 LSB there once rounded, and the integrator's offset of 0.21 to 0.29
+mV (0.5 to 0.7 LSB) adds to it.
+
+### Noise budget
+
+The hand estimate for kT/C alone at 125 C, with Cs1 = 1.148 pF at slow: 2 kT/Cs1 is 97.8
+uV rms differential per sampling, twice per clock gives 138 uV, and the CoI weights (N - 1 -
+k) reduce a white sequence by sqrt(sum w^2) / sum w = 0.0722 at N = 256, which leaves 10.0
+uV per conversion. At slow the model adds OTA1's white noise (22.8 nV/rtHz over a 55 MHz
+noise bandwidth, 169 uV per clock, 12.2 uV per conversion) and its flicker noise (7.1 uV a
+conversion), for 17.3 uV in all. That meets the 40 uV row and misses the 15 uV stretch.
+OTA2 and Cs2 add almost nothing, because their noise reaches the input through the first
+integrator's shaping.
+
+### Cost
+
+The CPU times are user plus system of the whole command, from the bench's own record
+(model_cpu.txt in the run folder). The characterisation decks take nearly all of it, and the
+model's three sweeps (about 350,000 conversions) take about 9 s.
+
+| run | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| model bench (s) | 79 | 80 | 107 | 77 |
+| `model_bench.py code --input 0.5` (s) | | 77 | | |
+
+The code entry point runs the same characterisation and one conversion. Both were measured
+with /usr/bin/time while other simulations shared the machine.
+
+### Against the transistors
+
+`make model-sweep` converts -0.6, -0.3, 0, +0.3 and +0.6 Vref on transistors at slow
+(crossings/model_sweep.toml, the first integrator extracted, about 18 minutes of one core
+each). The model's codes use the parameters of the slow model bench above.
+
+| input (Vref) | transistors | model | model estimate | difference |
+|---|---|---|---|---|
+| -0.6 | -1228 | -1228 | -1228.27 | 0 |
+| -0.3 | -614 | -614 | -613.88 | 0 |
+| 0 | 0 | 1 | 0.50 | +1 |
+| +0.3 | 615 | 615 | 614.87 | 0 |
+| +0.6 | 1229 | 1229 | 1229.26 | 0 |
+
+The model agrees within 1 LSB over the range, against the 4 LSB that the specification
+allows at +0.5 Vref. At zero input the estimate sits on the rounding edge, where the offset
+of about 0.5 LSB decides the code.
+
 ## Comparator
 
 A StrongARM latch with an NMOS input pair (4/0.5) precharges while strobe is low. Each

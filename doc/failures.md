@@ -117,3 +117,24 @@ unit and lands the via4s on a small met4 bar that is the same in every unit. The
 still counts about 8 fF a unit of coupling from that met4 to the bottom plate, which the
 capacitor layer really shields, so Cs1 and Ci1 each extract about 1.6% large while their
 ratio stays put.
+
+## Reset latch flipped in the model's step transient
+
+The first step transient of the model's characterisation ran with the trapezoidal rule and
+a 20 ns step limit. At slow, rst rose again when p1 fell in clock 3: clkgen's reset latch
+went from holding 0 to 1, and both integrators were cleared in the middle of the steps. The
+held outputs of the same run rang by about 20 uV and the input by about 3 mV from one time
+point to the next, the trapezoidal rule's ringing. With Gear integration the same deck holds
+rst low through clock 4 and the outputs are flat, so the step deck now runs with Gear and
+refuses its figures if rst rises after clock 0. The convert and alternate benches still
+use the trapezoidal rule with a 50 ns limit, and whether the latch holds there at every
+step size has not been checked.
+
+## Characterisation refused an OTA whose common mode the fixture could not hold
+
+The DC fixture that measures each OTA's gain against swing first required the output
+common mode within 10 mV over the whole sweep of -1 to +1 V. With a weakened bias the
+servo lost the common mode at the ends of the sweep, and the bench stopped with no figure.
+The cmfb servo's gain is now 100, and the gain table keeps the stretch around zero output
+where the common mode holds, which must still cover 0.85 V of differential swing (V2
+reaches about 0.82 V).

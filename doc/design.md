@@ -316,24 +316,24 @@ comparator offset only moves y, so the loop carries it in V2 and D moves by a sm
 of an LSB: in the model 20 mV (about 3 sigma of the comparator) moves D by at most 2 of
 32640, or 0.13 LSB, over 41 inputs from -0.6 to +0.6 Vref.
 
-The characterisation lives in two decks, `benches/characterise_ota.sp` (the OTAs in their p2
-feedback networks, DC and .noise) and `benches/characterise_step.sp` (the step transient).
-`model/model_bench.py` writes both into the run folder with the corner's header and netlist,
-so ota1 and sc1 come from the extracted layout. The OTA deck runs first and also finds each
-OTA's cmfb voltage with its outputs at vcm. The step transient starts both cmfb nodes there
-(.ic), which lets 16 reset clocks do what 30 do from the plain operating point. The start
-is not exact (at slow_cold the output common mode begins 0.39 V high), but it decays within
-about two clocks per factor of e, against the slow start of the SC-CMFB from the plain
-operating point. Every
-figure is refused unless the output common mode of both integrators moves by less than 0.5
-mV over the last two reset clocks and stays within 10 mV of vdd/2 through the steps, and
-unless rst stays low from clock 0 on. At slow, a 10-clock start with .ic and a 30-clock start
-without it gave offsets within 22 uV of each other and the same transfer gains to 3e-5.
-The step deck runs with Gear integration (see the design failures). The OTA noise is taken with the default sparse solver. A zero-volt source in
-series with one OTA input gives the input-referred density, and the summing node's own
-noise over that density gives the noise bandwidth. The feedback networks load each OTA
-with Cc only, not with its extracted wiring, so the bandwidth and with it the OTA's share
-of the noise are somewhat high.
+The characterisation lives in two decks, `benches/characterise_ota.sp` (the OTAs in their
+p2 feedback networks, DC and .noise) and `benches/characterise_step.sp` (the step
+transient). `model/model_bench.py` writes both into the run folder with the corner's header
+and netlist, so ota1 and sc1 come from the extracted layout. The OTA deck runs first and
+also finds each OTA's cmfb voltage with its outputs at vcm. The step transient starts both
+cmfb nodes there (.ic), which lets 16 reset clocks do what 30 do from the plain operating
+point. The start is not exact (at slow_cold the output common mode begins 0.39 V high), but
+it decays within about two clocks per factor of e, against the slow start of the SC-CMFB
+from the plain operating point. Every figure is refused unless the output common mode of
+both integrators moves by less than 0.5 mV over the last two reset clocks and stays within
+10 mV of vdd/2 through the steps, and unless rst stays low from clock 0 on. At slow, a
+10-clock start with .ic and a 30-clock start without it gave offsets within 22 uV of each
+other and the same transfer gains to 3e-5. The step deck runs with Gear integration (see
+the design failures). The OTA noise is taken with the default sparse solver. A zero-volt
+source in series with one OTA input gives the input-referred density, and the summing
+node's own noise over that density gives the noise bandwidth. The feedback networks load
+each OTA with Cc only, not with its extracted wiring, so the bandwidth and with it the
+OTA's share of the noise are somewhat high.
 
 ### Figures
 

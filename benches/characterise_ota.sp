@@ -42,6 +42,13 @@ Xnet2 f2ps f2ns f2op f2on network2
 * one unit of each capacitor size, to read its value at this corner
 $UNITS
 
+* one res_high_po unit of the bias divider on its own, fed 1 nA, to check that the kit's
+* resistors make noise in this simulator
+Ipoly 0 polyout dc 1n
+Vpoly polyin 0 dc 0 ac 1
+Rpoly polyin polyout 1e12 noisy=0
+XRpoly polyout 0 0 sky130_fd_pr__res_high_po w=0.5 l=64
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -62,7 +69,7 @@ wrdata dc_ota2.txt vod vid cm
 
 * cmfb of each OTA with its outputs at vcm, which starts the step transient settled
 op
-wrdata cmfb_op.txt v(f1cm) v(f2cm)
+wrdata cmfb_op.txt v(f1cm) v(f2cm) v(polyout)
 
 * Noise of each OTA in its network: input-referred density, and the summing node's own noise
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
@@ -78,6 +85,10 @@ wrdata noise_ota2_input.txt inoise_spectrum onoise_spectrum
 noise v(f2ps, f2ns) vser2 dec 20 1 1g
 setplot previous
 wrdata noise_ota2_sum.txt onoise_spectrum
+
+noise v(polyout) vpoly dec 1 1k 10k
+setplot previous
+wrdata noise_poly.txt onoise_spectrum
 
 * Capacitor units
 $UNIT_AC

@@ -234,6 +234,17 @@ def gain_table(path):
             "swing": float(min(-vod[0], vod[-1]))}
 
 
+def check_resistor_noise(path, resistance):
+    """The kit's poly resistor must show its 4kTR in .noise."""
+    table = read_columns(path, ["onoise_spectrum"])
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    expected = 4 * BOLTZMANN * kelvin * resistance
+    ratio = float(table["onoise_spectrum"][0]) ** 2 / expected
+    if not 0.5 < ratio < 2.0:
+        raise Failure(f"{path}: a poly resistor gives {ratio:.3g} of its 4kTR in .noise")
+    return ratio
+
+
 def coi_weight_power(frequencies, clocks, uniform=False):
     """|W(f)|^2 of the CoI's weights on a constant per clock, normalised to 1 at DC."""
     k = numpy.arange(clocks - 1)
@@ -376,7 +387,8 @@ def characterise(workdir, header, netlist, clocks=256, timeout=600):
                                              ("$UNIT_AC", analysis)])
     run_ngspice(workdir, deck, timeout)
 
-    cmfb = read_columns(workdir / "cmfb_op.txt", ["v(f1cm)", "v(f2cm)"])
+    cmfb = read_columns(workdir / "cmfb_op.txt", ["v(f1cm)", "v(f2cm)", "v(polyout)"])
+    check_resistor_noise(workdir / "noise_poly.txt", float(cmfb["v(polyout)"][0]) / 1e-9)
     start = f".ic v(xint1.cmfb)={float(cmfb['v(f1cm)'][0])!r} v(xint2.cmfb)={float(cmfb['v(f2cm)'][0])!r}"
     deck = fill(STEP_DECK, workdir, common + [("$CLOCK_ZERO", f"{CLOCK_ZERO!r}"),
                                               ("$STOP", f"{STOP!r}"), ("$CMFB_IC", start)])

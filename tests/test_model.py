@@ -257,3 +257,16 @@ def test_coi_weights_pass_dc_and_stop_the_clock_rate():
     power = characterise.coi_weight_power(numpy.array([1.0, 1e6 / 255 * 10.0]), 256)
     assert power[0] == pytest.approx(1.0, abs=1e-6)
     assert power[1] < 0.01
+
+
+def test_resistor_noise_check(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    density = (4 * characterise.BOLTZMANN * 300.15 * 1e5) ** 0.5
+    path = tmp_path / "noise.txt"
+    path.write_text(f"frequency onoise_spectrum\n1000 {density!r}\n")
+    assert characterise.check_resistor_noise(path, 1e5) == pytest.approx(1.0)
+    with pytest.raises(characterise.Failure):
+        characterise.check_resistor_noise(path, 1e6)
+    path.write_text("frequency onoise_spectrum\n1000 0\n")
+    with pytest.raises(characterise.Failure):
+        characterise.check_resistor_noise(path, 1e5)

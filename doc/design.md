@@ -329,7 +329,9 @@ both integrators moves by less than 0.5 mV over the last two reset clocks and st
 10 mV of vdd/2 through the steps, and unless rst stays low from clock 0 on. At slow, a
 10-clock start with .ic and a 30-clock start without it gave offsets within 22 uV of each
 other and the same transfer gains to 3e-5. The step deck runs with Gear integration (see
-the design failures). The OTA noise is taken with the default sparse solver. A zero-volt
+the design failures). The OTA noise is taken with the default sparse solver, and the OTA deck refuses its figures
+unless a lone res_high_po unit of the bias divider shows its 4kTR in .noise (it does, to
+1e-6). A zero-volt
 source in series with one OTA input gives the input-referred density, and the summing
 node's own noise over that density gives the noise bandwidth. The feedback networks load
 each OTA with Cc only, not with its extracted wiring, so the bandwidth and with it the

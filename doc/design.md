@@ -347,15 +347,18 @@ clocks. The noise is taken on the estimate before rounding, 2048 (D/C + V2[N] / 
 C)) with C = C(N,2), because D alone moves in steps of about 55 uV at the input, more than
 the noise itself. In the ideal loop this estimate equals u exactly. The run folder keeps
 transfer.txt (code, transition level in Vref, INL) and noise.txt (one estimate in LSB per
-conversion). All figures below come from the model with its parameters characterised on
-the extracted first integrator.
+conversion). All figures below come from one run of `signoff sim signoff/adc.toml model`
+over the four corners, the model with its parameters characterised on the extracted first
+integrator. Separate runs of one corner gave the same figures except at fast, where the
+INL was 0.157 and err192 1.45, because the step transient there lands on slightly different
+time points and the code-density INL moves by a few hundredths of an LSB with it.
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| inl_lsb | at most 1 at slow | 0.126 | 0.114 | 0.157 | 0.126 |
+| inl_lsb | at most 1 at slow | 0.126 | 0.114 | 0.138 | 0.126 |
 | noise_uv | at most 40 at slow (stretch 15) | 15.8 | 17.3 | 14.1 | 13.0 |
-| err192_lsb | stretch, at most 1 | 1.46 | 1.48 | 1.45 | 1.38 |
-| model code at +0.5 Vref (estimate) | | 1025 (1024.61) | 1024 (1024.46) | 1025 (1024.81) | 1025 (1024.52) |
+| err192_lsb | stretch, at most 1 | 1.46 | 1.48 | 1.59 | 1.38 |
+| model code at +0.5 Vref (estimate) | | 1025 (1024.61) | 1024 (1024.46) | 1025 (1024.79) | 1025 (1024.52) |
 | transistor code at +0.5 Vref, convert bench | | 1024 | 1024 | 1025 | 1024 |
 
 The characterised parameters behind them:
@@ -364,8 +367,8 @@ The characterised parameters behind them:
 |---|---|---|---|---|
 | Cs1 (pF) | 1.018 | 1.148 | 0.895 | 1.148 |
 | A1 at zero and at 0.5 V differential | 6131, 5935 | 5358, 4748 | 6200, 6100 | 6847, 6664 |
-| offset and injection of integ1, vos,1 + qinj,1 (uV) | 247 | 219 | 294 | 212 |
-| step dependence s1 (per volt) | 7.5e-5 | -4.3e-5 | 2.1e-4 | 6.5e-5 |
+| offset and injection of integ1, vos,1 + qinj,1 (uV) | 247 | 219 | 295 | 212 |
+| step dependence s1 (per volt) | 7.5e-5 | -4.3e-5 | 1.8e-4 | 6.5e-5 |
 | OTA1 white noise per clock (uV) and noise bandwidth (MHz) | 149, 62 | 169, 55 | 128, 72 | 116, 64 |
 | OTA1 flicker per conversion (uV) | 6.9 | 7.1 | 6.1 | 6.2 |
 
@@ -402,11 +405,15 @@ model's three sweeps (about 350,000 conversions) take about 9 s.
 
 | run | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| model bench (s) | 79 | 80 | 107 | 77 |
+| model bench, one corner at a time (s) | 79 | 80 | 107 | 77 |
+| model bench, all four corners two at a time (s) | 100 | 103 | 127 | 89 |
 | `model_bench.py code --input 0.5` (s) | | 77 | | |
 
-The code entry point runs the same characterisation and one conversion. Both were measured
-with /usr/bin/time while other simulations shared the machine.
+The code entry point runs the same characterisation and one conversion. All of these ran
+while other simulations shared the machine, and the run of all four corners shared it with
+two transistor conversions, which is why the same work cost up to a fifth more there. The
+fast corner is the costliest and sits near the 2 core-minutes that a corner's
+characterisation may take.
 
 ### Against the transistors
 

@@ -411,9 +411,10 @@ model's three sweeps (about 350,000 conversions) take about 9 s.
 
 The code entry point runs the same characterisation and one conversion. All of these ran
 while other simulations shared the machine, and the run of all four corners shared it with
-two transistor conversions, which is why the same work cost up to a fifth more there. The
-fast corner is the costliest and sits near the 2 core-minutes that a corner's
-characterisation may take.
+two transistor conversions, which is why the same work cost up to a fifth more there. Less the
+model's 9 s, the characterisation alone takes 68 to 98 s one corner at a time and at most
+118 s (fast) under that load, inside the 2 core-minutes that a corner's characterisation
+may take.
 
 ### Against the transistors
 

@@ -219,14 +219,10 @@ def test_netlist_capacitors(tmp_path):
         "X1 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8\n"
         "X2 vgp outp sky130_fd_pr__cap_mim_m3_1\n+ l=15.8 w=15.8\n"
         ".ends sc1\n")
-    found = characteriser_blocks(netlist)
+    found = characterise.netlist_capacitors(netlist)
     assert found["sc1"] == [("tp", "bp", 15.8, 15.8), ("vgp", "outp", 15.8, 15.8)]
     with pytest.raises(characterise.Failure):
         characterise.select(found, "sc1", "tn", "bn")
-
-
-def characteriser_blocks(path):
-    return characterise.netlist_capacitors(path)
 
 
 def test_missing_netlist_fails(tmp_path):

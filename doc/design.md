@@ -359,7 +359,7 @@ time points and the code-density INL moves by a few hundredths of an LSB with it
 | noise_uv | at most 40 at slow (stretch 15) | 15.8 | 17.3 | 14.1 | 13.0 |
 | err192_lsb | stretch, at most 1 | 1.46 | 1.48 | 1.59 | 1.38 |
 | model code at +0.5 Vref (estimate) | | 1025 (1024.61) | 1024 (1024.46) | 1025 (1024.79) | 1025 (1024.52) |
-| transistor code at +0.5 Vref, convert bench | | 1024 | 1024 | 1025 | 1024 |
+| transistor code at +0.5 Vref (convert, CI run of the crossings section) | | 1024 | 1024 | 1025 | 1024 |
 
 The characterised parameters behind them:
 

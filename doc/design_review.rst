@@ -79,7 +79,7 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        at 256 clocks and 0.56 LSB at 192, before rounding.
      - moderate
      - Figures restated. INL is taken from transition levels against a fitted line.
-     - Model bench, not built yet (pending).
+     - inl row (model bench at slow) and the clocks192_stretch row at every corner.
    * - R8
      - At 70 dB the static error of 1/(A beta) is 0.05% of the step, more than the 0.02%
        settling row.
@@ -135,24 +135,32 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        mismatch at 0.5 Vref, and raises the noise to 17 to 19 uV at 125 C.
      - moderate
      - As C1, so the code stays a ratio of one capacitor's charges.
-     - code_error row; the model_agreement and noise rows once the model lands (pending).
+     - code_error, model_agreement and noise rows.
    * - C3
      - The CI budget with characterisation in two benches, the flow, layout checks, faults
        and extracted netlists reaches 3.7 to 5.2 core-hours, over 120 minutes on 2 cores. A
        model fault on a conversion row adds 85 to 130 core-minutes.
      - serious
-     - Faults sit on cheap rows: the circuit fault (bias_cascode_gate) on settle at slow,
-       the layout fault (ci_row_unconnected) on integ1's LVS. The model fault goes on inl
-       or noise and the logic fault on the logic bench when those land. CPU time of each
-       bench is recorded.
-     - CI log; the README's time table.
+     - Every fault sits on a cheap row: the circuit fault bias_cascode_gate on settle at
+       slow, the layout fault ci_row_unconnected on integ1's LVS, the model fault
+       clkgen_phase_swap on inl at slow (model bench, about 2 core-minutes), the logic fault
+       coi_weight_off_by_one on the logic bench (about 20 s). No fault reruns a conversion.
+       The README records the whole run's wall and CPU time and each bench's share.
+     - ``faults`` in ``signoff run signoff/adc.toml`` and ``signoff/integ1.toml``; the CI
+       log's time line; the README's time table.
    * - C4
      - With the model inside the convert command, a failing characterisation voids err_lsb
        and power_mw at that corner.
      - moderate
-     - The model bench proves characterisation and model at every corner before convert
-       takes them on. Not built yet.
-     - *open*: model and model_agreement in the pending list.
+     - The model bench was run at every corner (tt, slow, fast, slow_cold) before convert
+       took the characterisation on. Convert prints its figures only at the end, so a
+       failing characterisation leaves the corner with no figure and the row fails, never
+       passes. Its time limit, 38 minutes, is the slow corner's measured 21 minutes alone,
+       about 25 under CI's load, times 1.5. The first whole CI run with the model inside
+       convert did fail this way at slow_cold (common mode still moving after 10 reset
+       clocks); the step transient now runs 16 (see the design failures).
+     - model bench at every corner; code_error, power and model_agreement rows in
+       ``signoff run signoff/adc.toml``; tests/test_convert.py.
    * - C5
      - signoff/integ1.toml lists only ota1 and sc1, so a settle deck that relies on listed
        cells leaves the other six blocks undefined.

@@ -21,7 +21,7 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Step transient: clock 0 starts at 30 us, V1[k] and V2[k] are read in p1 of clock k, each
+# Step transient: clock 0 starts at 16 us (16 reset clocks), V1[k] and V2[k] are read in p1 of clock k, each
 # as the mean over a window of p1.
 CLOCK_ZERO = 16e-6
 STOP = CLOCK_ZERO + 3.5e-6

@@ -147,3 +147,14 @@ servo lost the common mode at the ends of the sweep, and the bench stopped with 
 The cmfb servo's gain is now 100, and the gain table keeps the stretch around zero output
 where the common mode holds, which must still cover 0.85 V of differential swing (V2
 reaches about 0.82 V).
+
+## Characterisation at slow_cold refused with 10 reset clocks
+
+The first whole CI run with the model inside convert failed at slow_cold: the step transient
+of the characterisation started clock 0 after 10 reset clocks, and the output common mode
+was still moving by 8.6 mV over the last two of them, so both the model bench and the
+convert command at slow_cold refused their figures (and with them that corner's err_lsb and
+power_mw, as design review C4 expects). The cmfb start from the operating point is furthest
+off at slow_cold (0.39 V high) and decays by a factor of e in about two clocks. The step
+transient now runs 16 reset clocks; the model bench at slow_cold then gives inl 0.126 LSB,
+noise 13.0 uV and err192 1.38 LSB, and its common-mode check passes.

@@ -28,48 +28,73 @@ from 0.6 V to 1.2 V, because the first integrator samples only the differential 
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a fresh clone (commit 0259d1c,
+Every figure below comes from the CI run of `signoff run` on a fresh clone (commit 0dfc38f,
 8 cores, `.ci/run` with an empty HOME), over the four corners (tt; slow: ss, 1.71 V,
 125 C; fast: ff, 1.89 V, -40 C; slow_cold: ss, 1.71 V, -40 C). The first integrator
 (ota1 and sc1) is drawn in Magic and every bench of `signoff/adc.toml` simulates its
 extracted netlist (capacitance only); the other six blocks are schematics with estimated
-wire capacitance. No figure comes from the model, which is not built yet.
+wire capacitance. The source column says where each figure comes from: transistors (the
+extracted first integrator with the six schematics), the model (the real-number
+SystemVerilog loop, its parameters characterised on those same netlists at that corner),
+or the logic (Icarus, Yosys and the kit's OpenROAD flow). The datasheet
+([doc/datasheet.md](doc/datasheet.md)) gives the same rows with min, typical and max, the
+pins, timing and curves.
 
-| row | limit | tt | slow | fast | slow_cold |
-|---|---|---|---|---|---|
-| code error at +0.5 Vref (convert.err_lsb) | within 12 LSB | 0 | 0 | +1 | 0 |
-| reset memory, second of -0.6 / +0.6 Vref (alternate.err2_lsb) | within 12 LSB | +0.2 | | | |
-| analog power, master bias included (convert.power_mw) | at most 0.7 mW | 0.296 | | | |
-| first-integrator offset, 20 seeds, mean -+ 3 sigma (offset.vos_mv) | within 5 mV | -2.23 / +2.08 | | | |
-| OTA1 phase margin (loop1.pm_deg) | at least 55 deg | 74.6 | 76.0 | 72.0 | 75.7 |
-| OTA1 common-mode phase margin (loop1.cm_pm_deg) | at least 45 deg | 81.0 | 81.0 | 81.3 | 79.8 |
-| OTA2 phase margin (loop2.pm_deg) | at least 55 deg | 75.0 | 76.5 | 72.3 | 76.9 |
-| OTA2 common-mode phase margin (loop2.cm_pm_deg) | at least 45 deg | 74.1 | 74.5 | 73.8 | 74.1 |
-| settling error 400 ns into p2, largest step (settle.err_pct) | at most 0.02% | | 0.0004 | | |
-| output common-mode error 20 us after a 1 us supply ramp (startup.cm_err_mv) | at most 50 mV | 1.3 | 1.1 | 2.7 | 2.6 |
-| shift at 0.6 V input common mode (incm.shift_low_lsb, project row) | within 1 LSB | +0.54 | +0.53 | +0.79 | +0.52 |
-| shift at 1.2 V input common mode (incm.shift_high_lsb, project row) | within 1 LSB | -0.61 | -0.48 | -0.58 | -0.43 |
-| V1 at the start of clock 0, each of 20 seeds (offset.v1_first_mv, project row) | within 20 mV | -2.56 to +1.32 | | | |
-| non-overlap of the phases (clocks.nonoverlap_ns, project row) | at least 5 ns | 7.9 | 11.6 | 5.8 | 8.8 |
-| strobe to the end of p1 (clocks.strobe_to_p1_fall_ns, project row) | at least 10 ns | 20.7 | 31.4 | 14.6 | 23.6 |
-| rst after the last reset p2d (clocks.rst_after_p2d_ns, project row) | at least 2 ns | 8.3 | 12.0 | 6.2 | 9.1 |
-| model agreement, INL, noise, 192 clocks | see the specification | not built | | | |
-| logic bench against the model, ORFS flow | see the specification | not built | | | |
+| row | limit | source | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|
+| code error at +0.5 Vref (convert.err_lsb) | within 12 LSB | transistors | 0 | 0 | +1 | 0 |
+| reset memory, second of -0.6 / +0.6 Vref (alternate.err2_lsb) | within 12 LSB | transistors | +0.2 | | | |
+| analog power, master bias included (convert.power_mw) | at most 0.7 mW | transistors | 0.296 | | | |
+| first-integrator offset, 20 seeds, mean -+ 3 sigma (offset.vos_mv) | within 5 mV | transistors | -2.23 / +2.08 | | | |
+| OTA1 phase margin (loop1.pm_deg) | at least 55 deg | transistors | 74.6 | 76.0 | 72.0 | 75.7 |
+| OTA1 common-mode phase margin (loop1.cm_pm_deg) | at least 45 deg | transistors | 81.0 | 81.0 | 81.3 | 79.8 |
+| OTA2 phase margin (loop2.pm_deg) | at least 55 deg | transistors | 75.0 | 76.5 | 72.3 | 76.9 |
+| OTA2 common-mode phase margin (loop2.cm_pm_deg) | at least 45 deg | transistors | 74.1 | 74.5 | 73.8 | 74.1 |
+| settling error 400 ns into p2, largest step (settle.err_pct) | at most 0.02% | transistors | | 0.0004 | | |
+| output common-mode error 20 us after a 1 us supply ramp (startup.cm_err_mv) | at most 50 mV | transistors | 1.3 | 1.1 | 2.7 | 2.6 |
+| model code minus transistor code at +0.5 Vref (convert.model_diff_lsb) | within 4 LSB | model and transistors | +1 | +1 | 0 | +1 |
+| INL over -0.66 to +0.66 Vref (model.inl_lsb) | at most 1 LSB | model | | 0.11 | | |
+| input-referred noise per conversion (model.noise_uv) | at most 40 uV rms | model | | 17.3 | | |
+| stretch: noise per conversion (model.noise_uv) | at most 15 uV rms | model | | 17.3, missed | | |
+| stretch: code error in 192 clocks (model.err192_lsb) | at most 1 LSB | model | 1.46 | 1.48 | 1.59 | 1.38 |
+| random and edge inputs checked against the model (logic.cases) | at least 64 | logic | 71 | | | |
+| codes, sums or ovr that differ from the model (logic.failures) | 0 | logic | 0 | | | |
+| output bits X or Z after reset (logic.unknown_after_reset) | 0 | logic | 0 | | | |
+| setup slack, routed, 5% derate, slow / fast Liberty (flow) | at least 0 ns | logic | 388.70 / 396.55 | | | |
+| hold slack, routed, 5% derate, slow / fast Liberty (flow) | at least 0 ns | logic | 0.787 / 0.246 | | | |
+| violations left by the detailed router (flow.drc_violations) | 0 | logic | 0 | | | |
+| shift at 0.6 V input common mode (incm.shift_low_lsb, project row) | within 1 LSB | transistors | +0.54 | +0.53 | +0.79 | +0.52 |
+| shift at 1.2 V input common mode (incm.shift_high_lsb, project row) | within 1 LSB | transistors | -0.61 | -0.48 | -0.58 | -0.43 |
+| V1 at the start of clock 0, each of 20 seeds (offset.v1_first_mv, project row) | within 20 mV | transistors | -2.56 to +1.32 | | | |
+| non-overlap of the phases (clocks.nonoverlap_ns, project row) | at least 5 ns | transistors | 7.9 | 11.6 | 5.8 | 8.8 |
+| strobe to the end of p1 (clocks.strobe_to_p1_fall_ns, project row) | at least 10 ns | transistors | 20.7 | 31.4 | 14.6 | 23.6 |
+| rst after the last reset p2d (clocks.rst_after_p2d_ns, project row) | at least 2 ns | transistors | 8.3 | 12.0 | 6.2 | 9.1 |
 
-Empty cells are corners that the row does not name. signoff's own table (in
-`build/signoff/adc/spec/table.md`) labels these rows "schematic", because six of the eight
-cells are schematics; its note names the six, and ota1 and sc1 are simulated extracted. At
-+0.5 Vref the code is 1024 at tt, and the alternate bench reads -1228 and then 1229 for
--0.6 and +0.6 Vref (ideal -1228.8 and 1228.8). The loop benches' operating points all
-converge without ngspice's transient fallback and sit within 1 mV of the settled transient
-(op_dev_p1_mv and op_dev_p2_mv in their logs).
+Empty cells are corners that the row does not name; the logic and flow rows name no analog
+corner (signoff files them under tt), and the flow times the logic at its own Liberty
+corners (ss 100 C 1.60 V and ff -40 C 1.95 V). signoff's own table (in
+`build/signoff/adc/spec/table.md`) labels the transistor and model rows "schematic",
+because six of the eight cells are schematics; its note names the six, and ota1 and sc1
+are simulated extracted. At +0.5 Vref the transistor code is 1024 at tt, and the alternate
+bench reads -1228 and then 1229 for -0.6 and +0.6 Vref (ideal -1228.8 and 1228.8). The
+loop benches' operating points all converge without ngspice's transient fallback and sit
+within 1 mV of the settled transient (op_dev_p1_mv and op_dev_p2_mv in their logs).
+
+Both stretch rows are missed and stand in `signoff/pending` with their figures: the noise is
+17.3 uV at slow against 15 (kT/C of Cs1 alone is 10.0 uV by hand, OTA1's white and flicker
+noise add the rest), and the code error in 192 clocks is above 1 LSB at every corner (the
+ideal loop already gives 0.95 LSB there once rounded). The design notes give the noise
+budget and, outside CI at slow, the model against the transistors at five inputs from -0.6
+to +0.6 Vref, where the codes agree to within 1 LSB.
 
 The settling row is also held on the drawn integrator alone by `signoff run
 signoff/integ1.toml`, which adds DRC (the kit's KLayout deck and Magic's full rules) and LVS
 of both cells. Its last line is SIGNOFF PASS: DRC and LVS clean for both cells, settling
 0.0004% at slow on the extracted integrator, and the planted layout fault caught by LVS.
-`signoff run signoff/adc.toml` ends SIGNOFF OPEN, with only the rows of the pending list
-failing, and catches its planted circuit fault on the settling row.
+`signoff run signoff/adc.toml` ends SIGNOFF PASS as well (the two stretch rows are printed as missed, which does not fail the run), and catches
+its three planted faults: a bias cascode gate tied wrong (settling row at slow), clkgen's
+delayed and plain p1 swapped at its ports (INL row at slow, 2.20 LSB) and a CoI
+weight off by one (logic bench, 142 failures).
 
 Outside CI, `make crossings` (recorded in the design notes, first integrator extracted)
 converts +0.5 Vref at 0.6 V and 1.2 V input common mode at every corner, where the code
@@ -83,10 +108,12 @@ in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-The machine needs ngspice 45 with its d_cosim Icarus library, Icarus Verilog, Magic with the
-sky130A kit under PDK_ROOT, Python 3 and the `signoff` command, which is this project's
-sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-that everything that failed is on the pending list.
+The machine needs ngspice 45 with its d_cosim Icarus library, Icarus Verilog, Verilator (the
+model), Yosys with read_slang and the kit's sky130_fd_sc_hd cells (the logic bench),
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow; the flow
+bench), Magic with the sky130A kit under PDK_ROOT, Python 3 and the `signoff` command,
+which is this project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed
+off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make sim     # one conversion of +0.5 Vref at typical on transistors; prints the code
@@ -94,29 +121,35 @@ make test    # what CI runs: logic benches, unit tests, the layout, then signoff
 ```
 
 `make layout` draws the first integrator into build/layout, `make pictures` redraws the
-layout pictures in doc/, and `make crossings` runs the crossings and the common-mode ends
+layout pictures in doc/, `make datasheet` redraws the datasheet's curves from a finished
+`signoff run`, and `make crossings` runs the crossings and the common-mode ends
 (outside CI; its one whole run took 76 minutes and 4.7 core-hours of CPU on 8 cores, with the
 settle, loop and incm benches still at their earlier 20 to 25 us lengths, so it now costs a
 little more).
 
 `.ci/run` installs pytest and calls `make test`, and prints its wall and CPU time. The CI
-run above took 2,355 s of wall time and 10,750 s of CPU (user + sys, 2.99 core-hours), so a
-2-core machine needs about 90 minutes by CPU time alone, inside CI's 120 minutes. The
-wall time is set by the alternate bench, one serial run of two conversions at the default
-tolerances. Each bench's share, summed from the wall time of its runs in their run folders
-(every ngspice run holds one thread, and signoff ran eight at a time on 8 cores):
+run above took 2,212 s of wall time and 11,245 s of CPU (user + sys, 3.12 core-hours),
+so a 2-core machine needs about 94 minutes by CPU time alone, inside CI's 120
+minutes. The wall time is set by the alternate bench, one serial run of two conversions at
+the default tolerances. Each bench's share, summed from the wall time of its runs in their
+run folders (every ngspice run holds one thread, and signoff ran eight at a time on 8
+cores; convert includes its characterisation and model, about 80 s of each run):
 
 | bench | runs | seconds | longest run |
 |---|---|---|---|
-| convert | 4 | 4,930 | 1,300 |
-| alternate | 1 | 2,207 | 2,207 |
-| incm | 4 | 1,219 | 575 |
-| offset | 20 | 970 | 58 |
-| loop2 | 4 | 386 | 188 |
-| loop1 | 4 | 379 | 181 |
-| startup | 4 | 363 | 96 |
-| settle (adc, integ1, planted fault) | 3 | 197 | 72 |
-| clocks | 4 | 71 | 35 |
+| convert (with its characterisation and model) | 4 | 5,100 | 1,348 |
+| alternate | 1 | 2,064 | 2,064 |
+| incm | 4 | 1,146 | 530 |
+| offset | 20 | 1,006 | 61 |
+| startup | 4 | 393 | 102 |
+| loop2 | 4 | 379 | 189 |
+| loop1 | 4 | 335 | 164 |
+| model | 4 | 296 | 96 |
+| flow (two threads; 226 s of CPU) | 1 | 164 | 164 |
+| settle (adc and integ1) | 2 | 123 | 71 |
+| clocks | 4 | 74 | 33 |
+| logic | 1 | 8 | 8 |
+| planted faults (three on adc, one on integ1) | 4 | 74 | |
 
 ## Layout of the repository
 
@@ -124,9 +157,11 @@ tolerances. Each bench's share, summed from the wall time of its runs in their r
 |---|---|
 | `spice/` | one subcircuit a block (ota1, sc1, ota2, sc2, summer, comp, clkgen, bias) and the wiring levels integ1, integ2 and adc_core |
 | `rtl/` | adc_seq, adc_coi, adc_digital and the d_cosim wrapper adc_cosim |
-| `benches/` | ngspice decks, one for each bench of `signoff/adc.toml`, and `codes.py`, which reads the code words that a deck writes |
+| `model/` | the real-number SystemVerilog loop (adc_loop), its Verilator driver, the characterisation that reads its parameters from block simulations, and the model bench |
+| `flow/` | the OpenROAD flow of adc_digital on sky130hd: its settings, SDC, timing script and the figures it prints |
+| `benches/` | ngspice decks, one for each bench of `signoff/adc.toml`; `codes.py`, which reads the code words that a deck writes; the convert, logic and characterisation commands |
 | `signoff/` | the two configurations (the converter, and the drawn first integrator alone), the locked limits and the pending list |
 | `layout/` | the Magic script that draws ota1 and sc1, and the script that draws their pictures |
 | `crossings/` | configurations for `make crossings`, kept out of signoff/ because CI runs every configuration there |
 | `tests/` | Icarus benches of the logic (`tests/rtl`), unit tests of `codes.py` and their inputs (`tests/cases`), and the planted faults (`tests/faults`) |
-| `doc/` | the design notes, the design review table and the design failures |
+| `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), the design notes, the design review table and the design failures |

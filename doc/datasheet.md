@@ -73,8 +73,8 @@ N = 192 builds as well. All its registers run on the rising edge of the same clk
 
 In the benches the logic runs in Icarus through ngspice's d_cosim, reads d through an
 adc_bridge and drives rst_l and en_l through a dac_bridge swinging 0 to vdda. The logic goes
-through the kit's OpenROAD flow on sky130_fd_sc_hd, and its slack and router rows are pending
-until the final CI run.
+through the kit's OpenROAD flow on sky130_fd_sc_hd; its slack and router rows are in the
+table below.
 
 ## Operating conditions
 
@@ -117,47 +117,45 @@ or under min or max where the limit is one-sided. The source column says what wa
 
 The runs are:
 
-- **CI 0259d1c**: `signoff run signoff/adc.toml` in CI on a fresh clone at commit 0259d1c,
-  recorded in the README (Results). That run ended SIGNOFF OPEN, with only the pending rows
-  failing. The settling row was also met in the same CI run of `signoff run
-  signoff/integ1.toml` on the drawn integrator alone (0.0004% at slow).
-- **final CI**: the CI run that will fill the rows marked *pending*, once the model, the
-  logic bench and the flow are built.
+- **CI 0dfc38f**: `signoff run signoff/adc.toml` in CI on a fresh clone at commit 0dfc38f,
+  recorded in the README (Results). That run ended SIGNOFF PASS: every row met, the two stretch rows printed as missed, and all three planted faults caught. The settling row was also
+  met in the same CI run of `signoff run signoff/integ1.toml` on the drawn integrator alone
+  (0.0004% at slow), which ended SIGNOFF PASS.
 
 | figure (signoff row) | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| code error at +0.5 Vref (code_error) | 256 clocks, untrimmed, nominal devices | 0 | 0 | +1 | LSB | within +-12 | extracted | CI 0259d1c |
-| second of two conversions, -0.6 then +0.6 Vref (reset_memory) | tt | | +0.2 | | LSB | within +-12 | extracted | CI 0259d1c |
-| analog supply power, master bias included (power) | tt, 1.8 V, 1 MHz | | 0.296 | | mW | at most 0.7 | extracted | CI 0259d1c |
-| first-integrator input offset, mean -+ 3 sigma (offset) | tt, 20 mismatch seeds | -2.23 | | +2.08 | mV | within +-5 | extracted | CI 0259d1c |
-| V1 at the start of clock 0 (reset_start) | tt, each of 20 mismatch seeds | -2.56 | | +1.32 | mV | within +-20 | extracted | CI 0259d1c |
-| OTA1 phase margin (pm_ota1) | | 72.0 | 74.6 | 76.0 | deg | at least 55 | extracted | CI 0259d1c |
-| OTA1 common-mode phase margin (cm_pm_ota1) | | 79.8 | 81.0 | 81.3 | deg | at least 45 | extracted | CI 0259d1c |
-| OTA2 phase margin (pm_ota2) | | 72.3 | 75.0 | 76.9 | deg | at least 55 | schematic | CI 0259d1c |
-| OTA2 common-mode phase margin (cm_pm_ota2) | | 73.8 | 74.1 | 74.5 | deg | at least 45 | schematic | CI 0259d1c |
-| first-integrator settling error 400 ns into p2, largest step (settling) | slow | | | 0.0004 | % | at most 0.02 | extracted | CI 0259d1c |
-| output common-mode error 20 us after a 1 us supply ramp (startup) | | 1.1 | 1.3 | 2.7 | mV | at most 50 | extracted | CI 0259d1c |
-| input-referred shift at 0.6 V input common mode (input_cm_low) | against 0.9 V, +0.5 Vref | +0.52 | +0.54 | +0.79 | LSB | within +-1 | extracted | CI 0259d1c |
-| input-referred shift at 1.2 V input common mode (input_cm_high) | against 0.9 V, +0.5 Vref | -0.61 | -0.61 | -0.43 | LSB | within +-1 | extracted | CI 0259d1c |
-| non-overlap of the phases (nonoverlap) | | 5.8 | 7.9 | 11.6 | ns | at least 5 | extracted | CI 0259d1c |
-| strobe to the end of p1 (strobe_margin) | | 14.6 | 20.7 | 31.4 | ns | at least 10 | extracted | CI 0259d1c |
-| rst falling after the last reset p2d (reset_release) | | 6.2 | 8.3 | 12.0 | ns | at least 2 | extracted | CI 0259d1c |
-| model code minus transistor code at +0.5 Vref (model_agreement) | | pending | pending | pending | LSB | within +-4 | model and extracted | final CI |
-| INL over +-0.66 Vref (inl) | slow | | | pending | LSB | at most 1 | model | final CI |
-| input-referred noise per conversion (noise) | slow (125 C) | | | pending | uV rms | at most 40 | model estimate | final CI |
-| input-referred noise per conversion (noise_stretch) | slow (125 C), stretch | | | pending | uV rms | at most 15 | model estimate | final CI |
-| largest code error over +-0.66 Vref in 192 clocks (clocks192_stretch) | stretch | | | pending | LSB | at most 1 | model | final CI |
-| random inputs checked against the model (logic_cases) | | pending | | | inputs | at least 64 | logic | final CI |
-| codes that differ from the model (logic_failures) | | | | pending | codes | at most 0 | logic | final CI |
-| unknown output bits after reset (logic_reset) | Icarus | | | pending | bits | at most 0 | logic | final CI |
-| worst setup slack, slow corner (setup_slow) | routed, 5% derate | pending | | | ns | at least 0 | logic | final CI |
-| worst setup slack, fast corner (setup_fast) | routed, 5% derate | pending | | | ns | at least 0 | logic | final CI |
-| worst hold slack, slow corner (hold_slow) | routed, 5% derate | pending | | | ns | at least 0 | logic | final CI |
-| worst hold slack, fast corner (hold_fast) | routed, 5% derate | pending | | | ns | at least 0 | logic | final CI |
-| violations left by the detailed router (route_violations) | | | | pending | | at most 0 | logic | final CI |
+| code error at +0.5 Vref (code_error) | 256 clocks, untrimmed, nominal devices | 0 | 0 | +1 | LSB | within +-12 | extracted | CI 0dfc38f |
+| second of two conversions, -0.6 then +0.6 Vref (reset_memory) | tt | | +0.2 | | LSB | within +-12 | extracted | CI 0dfc38f |
+| analog supply power, master bias included (power) | tt, 1.8 V, 1 MHz | | 0.296 | | mW | at most 0.7 | extracted | CI 0dfc38f |
+| first-integrator input offset, mean -+ 3 sigma (offset) | tt, 20 mismatch seeds | -2.23 | | +2.08 | mV | within +-5 | extracted | CI 0dfc38f |
+| V1 at the start of clock 0 (reset_start) | tt, each of 20 mismatch seeds | -2.56 | | +1.32 | mV | within +-20 | extracted | CI 0dfc38f |
+| OTA1 phase margin (pm_ota1) | | 72.0 | 74.6 | 76.0 | deg | at least 55 | extracted | CI 0dfc38f |
+| OTA1 common-mode phase margin (cm_pm_ota1) | | 79.8 | 81.0 | 81.3 | deg | at least 45 | extracted | CI 0dfc38f |
+| OTA2 phase margin (pm_ota2) | | 72.3 | 75.0 | 76.9 | deg | at least 55 | schematic | CI 0dfc38f |
+| OTA2 common-mode phase margin (cm_pm_ota2) | | 73.8 | 74.1 | 74.5 | deg | at least 45 | schematic | CI 0dfc38f |
+| first-integrator settling error 400 ns into p2, largest step (settling) | slow | | | 0.0004 | % | at most 0.02 | extracted | CI 0dfc38f |
+| output common-mode error 20 us after a 1 us supply ramp (startup) | | 1.1 | 1.3 | 2.7 | mV | at most 50 | extracted | CI 0dfc38f |
+| input-referred shift at 0.6 V input common mode (input_cm_low) | against 0.9 V, +0.5 Vref | +0.52 | +0.54 | +0.79 | LSB | within +-1 | extracted | CI 0dfc38f |
+| input-referred shift at 1.2 V input common mode (input_cm_high) | against 0.9 V, +0.5 Vref | -0.61 | -0.61 | -0.43 | LSB | within +-1 | extracted | CI 0dfc38f |
+| non-overlap of the phases (nonoverlap) | | 5.8 | 7.9 | 11.6 | ns | at least 5 | extracted | CI 0dfc38f |
+| strobe to the end of p1 (strobe_margin) | | 14.6 | 20.7 | 31.4 | ns | at least 10 | extracted | CI 0dfc38f |
+| rst falling after the last reset p2d (reset_release) | | 6.2 | 8.3 | 12.0 | ns | at least 2 | extracted | CI 0dfc38f |
+| model code minus transistor code at +0.5 Vref (model_agreement) | | 0 | +1 | +1 | LSB | within +-4 | model and extracted | CI 0dfc38f |
+| INL over +-0.66 Vref (inl) | slow |  |  | 0.11 | LSB | at most 1 | model | CI 0dfc38f |
+| input-referred noise per conversion (noise) | slow (125 C) |  |  | 17.3 | uV rms | at most 40 | model estimate | CI 0dfc38f |
+| input-referred noise per conversion (noise_stretch) | slow (125 C), stretch |  |  | 17.3 (missed) | uV rms | at most 15 | model estimate | CI 0dfc38f |
+| largest code error over +-0.66 Vref in 192 clocks (clocks192_stretch) | stretch | 1.38 | 1.46 | 1.59 (missed) | LSB | at most 1 | model | CI 0dfc38f |
+| random inputs checked against the model (logic_cases) | | 71 |  |  | inputs | at least 64 | logic | CI 0dfc38f |
+| codes that differ from the model (logic_failures) | |  |  | 0 | codes | at most 0 | logic | CI 0dfc38f |
+| unknown output bits after reset (logic_reset) | Icarus |  |  | 0 | bits | at most 0 | logic | CI 0dfc38f |
+| worst setup slack, slow corner (setup_slow) | routed, 5% derate | 388.70 |  |  | ns | at least 0 | logic | CI 0dfc38f |
+| worst setup slack, fast corner (setup_fast) | routed, 5% derate | 396.55 |  |  | ns | at least 0 | logic | CI 0dfc38f |
+| worst hold slack, slow corner (hold_slow) | routed, 5% derate | 0.787 |  |  | ns | at least 0 | logic | CI 0dfc38f |
+| worst hold slack, fast corner (hold_fast) | routed, 5% derate | 0.246 |  |  | ns | at least 0 | logic | CI 0dfc38f |
+| violations left by the detailed router (route_violations) | |  |  | 0 | | at most 0 | logic | CI 0dfc38f |
 
-In CI 0259d1c the code at +0.5 Vref is 1024 at tt, which is the ideal code, and the
-alternating conversions read -1228 and then 1229 (ideal -1228.8 and 1228.8). The noise rows will be an
+In CI 0dfc38f the code at +0.5 Vref is 1024 at tt, which is the ideal code, and the
+alternating conversions read -1228 and then 1229 (ideal -1228.8 and 1228.8). The noise rows are an
 estimate from .noise densities and kT/C carried by the model, not a periodic noise analysis,
 because ngspice has none and its devices are silent in transient.
 
@@ -235,7 +233,7 @@ that floor, and the most negative code is -2016.
 
 | figure | condition | value | run |
 |---|---|---|---|
-| analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 0259d1c, extracted |
+| analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 0dfc38f, extracted |
 | analog supply current | tt, 1.8 V | 164 uA | from the power row |
 | energy per conversion | tt, 258 us | 76 nJ | from the power row |
 | logic power | | not estimated | no row measures it |
@@ -246,7 +244,7 @@ core has no power-down input and draws its current whenever it is supplied, in i
 ## Area
 
 Only the first integrator is drawn. Its two cells are clean in the kit's KLayout DRC deck and
-Magic's full rules and match their schematics in LVS (CI 0259d1c, `signoff run
+Magic's full rules and match their schematics in LVS (CI 0dfc38f, `signoff run
 signoff/integ1.toml`). The sizes below are the areas that run reports, and they match the
 bounding boxes of the GDS files that `make layout` draws at this commit.
 
@@ -255,7 +253,9 @@ bounding boxes of the GDS files that `make layout` draws at this commit.
 | ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,186 fF |
 | sc1 | 145.4 x 147.0 um | 21,374 um2 | 902 fF |
 
-The other six blocks are schematics, so the area of the whole core is not known yet.
+The other six blocks are schematics, so the area of the whole core is not known yet. The
+logic, routed by the OpenROAD flow in CI 0dfc38f, has 7,383 um2 of standard cells at 47%
+utilization on a 131.1 um square die (about 17,190 um2).
 
 ![ota1](ota1.png)
 
@@ -274,38 +274,37 @@ gates on its west side.
 `make datasheet` draws these curves from the last `signoff run signoff/adc.toml` in the
 checkout (`doc/plots.py build/signoff/adc`) and prints the run's name on each, taken from
 DATASHEET_RUN when the run was made elsewhere. It stops on a missing file or a line it cannot
-read. The pictures will be drawn from the final CI run and committed with it, so they are not
-in the repository yet.
+read. The pictures in the repository are drawn from CI 0dfc38f.
 
 ### Code error over the corners
 
 ![code error at +0.5 Vref over the corners](code_error.png)
 
-From the final CI run (pending), extracted.
+From CI 0dfc38f, extracted.
 
 ### Phase margins of both OTAs
 
 ![differential and common-mode phase margins of OTA1 and OTA2 over the corners](phase_margin.png)
 
-From the final CI run (pending), extracted for OTA1 and schematic for OTA2.
+From CI 0dfc38f, extracted for OTA1 and schematic for OTA2.
 
 ### Transfer function at slow
 
 ![transfer function at slow](transfer.png)
 
-From the final CI run (pending), model at slow.
+From CI 0dfc38f, model at slow.
 
 ### INL at slow
 
 ![INL at slow](inl.png)
 
-From the final CI run (pending), model at slow.
+From CI 0dfc38f, model at slow.
 
 ### Code histogram at mid-scale
 
 ![histogram of the unrounded code at mid-scale, slow](noise.png)
 
-From the final CI run (pending), model at slow, one unrounded code a seeded conversion.
+From CI 0dfc38f, model at slow, one unrounded code a seeded conversion.
 
 ## Known limits
 
@@ -323,14 +322,15 @@ From the final CI run (pending), model at slow, one unrounded code a seeded conv
   were checked without antenna or density rules. The MIM extraction counts about 8 fF a unit
   that the capacitor layer really shields, so Cs1 and Ci1 extract about 1.6% large while their
   ratio stays put.
-- **Noise is an estimate.** The noise rows will come from the model, which takes .noise
+- **Noise is an estimate.** The noise rows come from the model, which takes .noise
   densities and kT/C from block simulations. No periodic noise analysis is run.
-- **Model rows are pending.** Until the final CI run fills the model_agreement, INL, noise and
-  192-clock rows, linearity over the range rests on the one transistor point at +0.5 Vref and
-  the two at -+0.6 Vref.
-- **Logic rows are pending.** Until the final CI run fills the rows of the logic bench and the
-  OpenROAD flow, the RTL rests on its own Icarus benches, which check held results, restarts,
-  back-to-back conversions and over-range at +-0.8 and +-1.05 Vref.
+- **Stretch rows missed.** The noise per conversion is 17.3 uV rms at slow against the
+  15 uV stretch (kT/C of Cs1 alone is 10.0 uV; OTA1's white and flicker noise add the rest),
+  and a 192-clock conversion errs by 1.38 to 1.59 LSB over the corners against the
+  1 LSB stretch. The specification's own rows (40 uV, 256 clocks) are met.
+- **Model agreement is one point a corner in CI.** CI compares model and transistors at
+  +0.5 Vref only; the comparison at five inputs from -0.6 to +0.6 Vref at slow was run once,
+  outside CI, and is recorded in the design notes.
 - **No line-frequency rejection.** The third-order sinc decimator option is not built, so the
   only filtering is the CoI's own.
 - **Offset is not trimmed.** Nothing trims or calibrates the first integrator's offset (about

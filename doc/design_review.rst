@@ -205,3 +205,15 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        measure, which covers the slowest start found (fast, hot, 1.71 V), and settle prints
        the output common mode at the step.
      - settle (out_cm_err_mv), incm.
+   * - P6
+     - In the characterisation's step transient at slow, with the trapezoidal rule and a 20 ns
+       step limit, clkgen's reset latch flipped when p1 fell in clock 3 and cleared both
+       integrators in the middle of the steps.
+     - moderate
+     - The step deck runs with Gear integration and refuses its figures if rst rises after
+       clock 0. No fix in clkgen: the flip was not seen with Gear. Open: convert and
+       alternate still use the trapezoidal rule with a 50 ns limit, and whether the latch
+       holds there at every step size has not been checked; at the step sizes they run,
+       their codes are within 1 LSB of ideal at every corner.
+     - *open observation*: step deck's rst check; code_error, reset_memory and
+       model_agreement rows.

@@ -9,6 +9,7 @@ characterise_step: step transient of the first integrator, for the real-number m
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 Rbias vdd ibias 10meg
+* references through 10 ohm, a reference buffer's output impedance, as in the settle and offset benches
 Vrefp refp_s 0 {0.9 + vref/2}
 Rrefp refp_s refp 10
 Vrefn refn_s 0 {0.9 - vref/2}
@@ -35,6 +36,7 @@ Xddb dbn db vdd 0 dbit
 
 * u = 0 in clocks 0 and 1, +0.66 Vref in clock 2; the input moves in p2 of clock 1,
 * while Cs1 sits on the references
+* the input through 1 kohm on each side, the same source impedance as the convert deck
 Vinp inp_s 0 pwl(0 0.9 {t0 + 1.7u} 0.9 {t0 + 1.71u} {0.9 + 0.33*vref})
 Rinp inp_s vinp 1k
 Vinn inn_s 0 pwl(0 0.9 {t0 + 1.7u} 0.9 {t0 + 1.71u} {0.9 - 0.33*vref})

@@ -133,7 +133,9 @@ so a 2-core machine needs about 94 minutes by CPU time alone, inside CI's 120
 minutes. The wall time is set by the alternate bench, one serial run of two conversions at
 the default tolerances. Each bench's share, summed from the wall time of its runs in their
 run folders (every ngspice run holds one thread, and signoff ran eight at a time on 8
-cores; convert includes its characterisation and model, about 80 s of each run):
+cores; convert includes its characterisation and model, which took 77 s of CPU when run
+alone at slow, in the design notes' Cost section; the planted-fault line is signoff's own
+time for its faults check):
 
 | bench | runs | seconds | longest run |
 |---|---|---|---|

@@ -35,7 +35,7 @@ signoff: cosim layout
 # The first integrator's two drawn cells
 layout: build/layout/ota1.gds build/layout/sc1.gds
 
-build/layout/ota1.gds build/layout/sc1.gds &: layout/integ1.tcl
+build/layout/ota1.gds build/layout/sc1.gds &: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/integ1.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 

@@ -1,0 +1,509 @@
+# sc1 layout: Cs1/Ci1 array, switches and SC-CMFB of the first integrator
+
+# Switch bank: gate channel, nfet row, source/drain channel, pfet row, gate
+# channel, bottom up. Each net has a met3 track in its channel, reached by
+# met2 stubs, and nets in more than one channel are joined by met4 risers
+# east of the rows. A device is {name model w l drain gate source}; a
+# source or drain on the row's supply goes straight to the guard-ring rail.
+# bank_tracks draws the tracks once every x that reaches them is known.
+# Track pitch 0.8 um, device pitch 2.3 um, nfet l = 0.15 um only.
+
+proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
+    set pitch 0.8
+    set geo [dict create]
+
+    set ytop_n [expr {$ysd - 1.0}]
+    set wmax 0
+    foreach dev $nrow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    set ybot_n [expr {$ytop_n - $wmax - 1.68}]
+    set k 0
+    foreach net $anets {
+        dict set geo a.$net [expr {$ybot_n - 1.0 - $pitch * $k}]
+        incr k
+    }
+    set k 0
+    foreach net $sdnets {
+        dict set geo sd.$net [expr {$ysd + $pitch * $k}]
+        incr k
+    }
+    set ybot_p [expr {$ysd + $pitch * ([llength $sdnets] - 1) + 1.0}]
+    set wmax 0
+    foreach dev $prow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    set ytop_p [expr {$ybot_p + $wmax + 1.84}]
+    set k 0
+    foreach net $bnets {
+        dict set geo b.$net [expr {$ytop_p + 1.0 + $pitch * $k}]
+        incr k
+    }
+
+    # nfet row, guard rings aligned at the top
+    set xc $x0
+    foreach dev $nrow {
+        lassign $dev name model w l dnet gnet snet
+        set x [expr {$xc + 1.0}]
+        set y [expr {$ytop_n - $w / 2.0 - 0.84}]
+        place $name $model $x $y w $w l $l nf 1 topc 0 botc 1 viagt 100
+        set off [expr {$l / 2.0 + 0.145}]
+        set yv [expr {$ytop_n - 0.885}]
+        foreach xt [list [expr {$x - $off}] [expr {$x + $off}]] net [list $dnet $snet] {
+            if {$net eq "vssa"} {
+                rect m1 [expr {$xt - 0.115}] [expr {$ytop_n - 0.8}] \
+                    [expr {$xt + 0.115}] [expr {$ytop_n - 0.2}]
+            } else {
+                set yt [dict get $geo sd.$net]
+                via1 $xt $yv
+                vwire m2 $xt $yv $yt 0.26
+                via2 $xt $yt
+                dict lappend geo xs.sd.$net $xt
+            }
+        }
+        set yg [expr {$y - $w / 2.0 - 0.12}]
+        set yt [dict get $geo a.$gnet]
+        via1 $x $yg h
+        vwire m2 $x $yg $yt 0.26
+        via2 $x $yt
+        dict lappend geo xs.a.$gnet $x
+        set xc [expr {$xc + 2.3}]
+    }
+    set xend_n $xc
+    rect m1 [expr {$xvss - 0.3}] [expr {$ytop_n - 0.325}] $xend_n [expr {$ytop_n - 0.095}]
+    cbox m1 $xvss [expr {$ytop_n - 0.21}] 0.6 0.6
+    cbox via1 $xvss [expr {$ytop_n - 0.21}] 0.26 0.26
+
+    # pfet row, guard rings aligned at the bottom, one shared n-well. The
+    # pfets sit half a pitch off the nfets, so stubs from the two rows never
+    # share an x in the source/drain channel.
+    set xc [expr {$x0 + 1.15 + 2.3 * $pshift}]
+    foreach dev $prow {
+        lassign $dev name model w l dnet gnet snet
+        set x [expr {$xc + 1.0}]
+        set y [expr {$ybot_p + $w / 2.0 + 0.92}]
+        place $name $model $x $y w $w l $l nf 1 topc 1 botc 0 viagb 100
+        set off [expr {$l / 2.0 + 0.145}]
+        set yv [expr {$ybot_p + 0.94}]
+        foreach xt [list [expr {$x - $off}] [expr {$x + $off}]] net [list $dnet $snet] {
+            if {$net eq "vdda"} {
+                rect m1 [expr {$xt - 0.115}] [expr {$ybot_p + 0.2}] \
+                    [expr {$xt + 0.115}] [expr {$ybot_p + 0.8}]
+            } else {
+                set yt [dict get $geo sd.$net]
+                via1 $xt $yv
+                vwire m2 $xt $yv $yt 0.26
+                via2 $xt $yt
+                dict lappend geo xs.sd.$net $xt
+            }
+        }
+        set yg [expr {$y + $w / 2.0 + 0.14}]
+        set yt [dict get $geo b.$gnet]
+        via1 $x $yg h
+        vwire m2 $x $yg $yt 0.26
+        via2 $x $yt
+        dict lappend geo xs.b.$gnet $x
+        set xc [expr {$xc + 2.3}]
+    }
+    set xend_p $xc
+    rect nwell [expr {$x0 + 1.15 + 2.3 * $pshift - 0.16}] $ybot_p [expr {$xend_p + 0.16}] $ytop_p
+    rect m1 [expr {$xvdd - 0.3}] [expr {$ybot_p + 0.15}] $xend_p [expr {$ybot_p + 0.38}]
+    cbox m1 $xvdd [expr {$ybot_p + 0.265}] 0.6 0.6
+    cbox via1 $xvdd [expr {$ybot_p + 0.265}] 0.26 0.26
+
+    # risers for nets found in more than one channel
+    set xr [expr {max($xend_n, $xend_p) + 1.0}]
+    set nets [lsort -unique [concat $sdnets $anets $bnets]]
+    foreach net $nets {
+        set ys {}
+        foreach ch {sd a b} {
+            if {[dict exists $geo $ch.$net]} {lappend ys [dict get $geo $ch.$net]}
+        }
+        if {[llength $ys] < 2} continue
+        vwire m4 $xr [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+        foreach yt $ys {via3 $xr $yt}
+        foreach ch {sd a b} {
+            if {[dict exists $geo $ch.$net]} {dict lappend geo xs.$ch.$net $xr}
+        }
+        set xr [expr {$xr + 0.8}]
+    }
+    dict set geo nets.sd $sdnets
+    dict set geo nets.a $anets
+    dict set geo nets.b $bnets
+
+    dict set geo xfree $xr
+    dict set geo ybot [expr {$ybot_n - 1.0 - $pitch * [llength $anets]}]
+    dict set geo ytop [expr {$ytop_p + 1.0 + $pitch * [llength $bnets]}]
+    return $geo
+}
+
+# Height of a bank above its lowest source/drain track
+proc bank_rise {sdnets prow bnets} {
+    set wmax 0
+    foreach dev $prow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    return [expr {0.8 * ([llength $sdnets] - 1) + 1.0 + $wmax + 1.84 + 1.0 \
+        + 0.8 * [llength $bnets]}]
+}
+
+# Depth of a bank below its lowest source/drain track
+proc bank_drop {nrow anets} {
+    set wmax 0
+    foreach dev $nrow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    return [expr {1.0 + $wmax + 1.68 + 1.0 + 0.8 * [llength $anets]}]
+}
+
+# Each track runs from the first to the last x that reaches it.
+proc bank_tracks {geo} {
+    foreach ch {sd a b} {
+        foreach net [dict get $geo nets.$ch] {
+            set xs [dict get $geo xs.$ch.$net]
+            hwire m3 [dict get $geo $ch.$net] [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.4}] 0.4
+        }
+    }
+}
+
+# MIM capacitor edges, from the generator's placement point: bottom of the
+# top-plate met4, and the bottom-plate met4 strip on the east side
+proc mim_geo {x y w l} {
+    set hb [expr {($w + 1.86) / 2.0}]
+    return [dict create \
+        top_y0 [expr {$y - $l / 2.0 + 0.195}] \
+        strip_x [expr {$x + $hb - 0.26}] \
+        strip_y0 [expr {$y - $l / 2.0 - 0.14}]]
+}
+proc draw_sc1 {} {
+    load sc1
+    drc off
+
+    # supply straps on the west edge
+    set xvss 1.5
+    set xvdd 3.5
+    set x0 6.0
+
+    # top-plate, reset and CMFB switches under the middle of the array,
+    # p and n halves mirrored. The output reset switch is drawn as two
+    # halves, which keeps both rows low.
+    set nfet sky130_fd_pr__nfet_01v8
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+    set pfet sky130_fd_pr__pfet_01v8
+    set south_n [list \
+        [list XMc5n $nlvt 1 0.15 vcm p2 crpl] \
+        [list XMc1n $nlvt 1 0.15 outp p1 crpl] \
+        [list XMc3n $nlvt 1 0.15 cmfb p1 crpr] \
+        [list XMc7n $nlvt 1 0.15 vbcm p2 crpr] \
+        [list XMzp  $nfet 1 0.15 vgp rst vcmi] \
+        [list XMsp  $nfet 2 0.15 vgp p2 tp] \
+        [list XMon1 $nlvt 2 0.15 outp rst outn] \
+        [list XMts  $nfet 2 0.15 tp p1 tn] \
+        [list XMon2 $nlvt 2 0.15 outn rst outp] \
+        [list XMsn  $nfet 2 0.15 tn p2 vgn] \
+        [list XMzn  $nfet 1 0.15 vcmi rst vgn] \
+        [list XMc8n $nlvt 1 0.15 crnr p2 vbcm] \
+        [list XMc4n $nlvt 1 0.15 crnr p1 cmfb] \
+        [list XMc2n $nlvt 1 0.15 crnl p1 outn] \
+        [list XMc6n $nlvt 1 0.15 crnl p2 vcm]]
+    set south_p [list \
+        [list XMc5p $plvt 2 0.35 vcm p2b crpl] \
+        [list XMc1p $plvt 2 0.35 outp p1b crpl] \
+        [list XMc3p $plvt 2 0.35 cmfb p1b crpr] \
+        [list XMc7p $plvt 2 0.35 vbcm p2b crpr] \
+        [list XMop1 $plvt 4 0.35 outp rstb outn] \
+        [list XMop2 $plvt 4 0.35 outn rstb outp] \
+        [list XMc8p $plvt 2 0.35 crnr p2b vbcm] \
+        [list XMc4p $plvt 2 0.35 crnr p1b cmfb] \
+        [list XMc2p $plvt 2 0.35 crnl p1b outn] \
+        [list XMc6p $plvt 2 0.35 crnl p2b vcm]]
+    # p and n nets see matching neighbours (vcm and vbcm are quiet)
+    set south_sd {crpr crpl outp cmfb outn crnl crnr vcm vgp tp vcmi tn vgn vbcm}
+    set south_a {p1 p2 rst}
+    set south_b {p1b p2b rstb}
+
+    # reference and input transmission gates west of the array, with the
+    # two reference selectors in a bank of their own above them
+    set tg_n [list \
+        [list XMinp $nlvt 8 0.15 vinp p1d bp] \
+        [list XMrpn1 $nlvt 4 0.15 refp selhi bp] \
+        [list XMrpn2 $nlvt 4 0.15 refn sello bp] \
+        [list XMrnn2 $nlvt 4 0.15 bn sello refp] \
+        [list XMrnn1 $nlvt 4 0.15 bn selhi refn] \
+        [list XMinn $nlvt 8 0.15 bn p1d vinn]]
+    set tg_p [list \
+        [list XMipp $plvt 16 0.35 vinp p1db bp] \
+        [list XMrpp1 $plvt 8 0.35 refp nah1 bp] \
+        [list XMrpp2 $plvt 8 0.35 refn nal1 bp] \
+        [list XMrnp2 $plvt 8 0.35 bn nal1 refp] \
+        [list XMrnp1 $plvt 8 0.35 bn nah1 refn] \
+        [list XMipn $plvt 16 0.35 bn p1db vinn]]
+    set tg_sd {vinp bp refp refn bn vinn}
+    set sel_n [list \
+        [list XMah5 $nfet 1 0.15 sah1 d vssa] \
+        [list XMah4 $nfet 1 0.15 nah1 p2d sah1] \
+        [list XMah8 $nfet 1 0.15 selhi nah1 vssa] \
+        [list XMal8 $nfet 1 0.15 sello nal1 vssa] \
+        [list XMal4 $nfet 1 0.15 nal1 p2d sal1] \
+        [list XMal5 $nfet 1 0.15 sal1 db vssa]]
+    set sel_p [list \
+        [list XMah2 $pfet 1 0.15 nah1 d vdda] \
+        [list XMah1 $pfet 1 0.15 nah1 p2d vdda] \
+        [list XMah7 $pfet 2 0.15 selhi nah1 vdda] \
+        [list XMal7 $pfet 2 0.15 sello nal1 vdda] \
+        [list XMal1 $pfet 1 0.15 nal1 p2d vdda] \
+        [list XMal2 $pfet 1 0.15 nal1 db vdda]]
+    set sel_sd {sah1 nah1 selhi sello nal1 sal1}
+    set sel_b {d p2d nah1 nal1 db}
+
+    # Array pitch: bottom plates 1.34 um apart across (capm.11, and the
+    # 1.2 um bottom-plate spacing of the KLayout deck), rows further apart
+    # for the bottom-plate channels. The array sits just above the switch
+    # bank under it.
+    set xpitch 19.0
+    set ypitch 20.0
+    set ysd_s [expr {2.0 + [bank_drop $south_n $south_a]}]
+    set ytop_s [expr {$ysd_s + [bank_rise $south_sd $south_p $south_b]}]
+    set ay [expr {ceil(($ytop_s + 1.5 + 8.1) * 10) / 10.0}]
+
+    # Bottom-plate tracks in the channels between array rows, as offsets
+    # from the row below. Channel 2 carries bp and bn west; the others carry
+    # outp and outn east. A met3 tab must end 1.34 um from the capacitor it
+    # passes, so channels fed from above (0, 1) sit high, channels fed from
+    # below (3, 4) sit low, and outp and outn stay as far apart as that allows.
+    set chy [dict create 2.bp 9.55 2.bn 10.45 \
+        0.outp 9.5 0.outn 11.2  1.outp 9.5 1.outn 11.2 \
+        3.outp 8.75 3.outn 10.5  4.outp 8.75 4.outn 10.5]
+    set ybp [expr {$ay + 2 * $ypitch + [dict get $chy 2.bp]}]
+    set ybn [expr {$ay + 2 * $ypitch + [dict get $chy 2.bn]}]
+
+    set ysd [expr {$ybp - 1.5 - 0.8 * ([llength $tg_sd] - 1)}]
+    set tg [bank $x0 $ysd $tg_n $tg_p 0 $tg_sd {p1d selhi sello} {p1db nah1 nal1} \
+        $xvss $xvdd]
+    set ysd [expr {[dict get $tg ytop] + 1.0 + [bank_drop $sel_n $sel_b]}]
+    set sel [bank $x0 $ysd $sel_n $sel_p 0 $sel_sd $sel_b $sel_b $xvss $xvdd]
+
+    # selector outputs up to the gate tracks of the transmission gates
+    set xr [dict get $sel xfree]
+    foreach {net ch} {selhi a sello a nah1 b nal1 b} {
+        set y0 [dict get $sel sd.$net]
+        set y1 [dict get $tg $ch.$net]
+        vwire m4 $xr $y0 $y1 0.4
+        via3 $xr $y0
+        via3 $xr $y1
+        dict lappend sel xs.sd.$net $xr
+        dict lappend tg xs.$ch.$net $xr
+        set xr [expr {$xr + 0.8}]
+    }
+
+    # bp and bn drop from the array channel onto the gate bank's tracks; bn
+    # turns first so that the two met4 jogs never cross
+    set xjbn [expr {$xr + 0.2}]
+    set xjbp [expr {$xjbn + 0.8}]
+    foreach net {bp bn} xj [list $xjbp $xjbn] ya [list $ybp $ybn] {
+        set yt [dict get $tg sd.$net]
+        vwire m4 $xj $yt [expr {$ya + 0.2}] 0.4
+        via3 $xj $yt
+        dict lappend tg xs.sd.$net $xj
+    }
+
+    # array west edge 2.5 um past the jogs (capm.11 from the track ends). The
+    # met5 output buses run over the east dummy column, clear of its met4.
+    set ax [expr {round(($xjbp + 2.5 + 8.83) * 10) / 10.0}]
+    set xe1 [expr {$ax + 5 * $xpitch - 4.0}]
+    set xe2 [expr {$xe1 + 3.2}]
+    set xeast [expr {$ax + 5 * $xpitch + 9.3}]
+
+    set xsouth [expr {$ax + 2.5 * $xpitch - 2.3 * [llength $south_n] / 2.0}]
+    set south [bank $xsouth $ysd_s $south_n $south_p 2 $south_sd $south_a $south_b \
+        $xvss $xvdd]
+
+    # Cs1/Ci1 array: 4 x 4 core of 0.5 pF units in a ring of dummies.
+    # Rows bottom up; I/S = Ci1/Cs1, p/n = side. Each side's Cs1 and Ci1
+    # units are point-symmetric about the centre, and the n side is the
+    # p side mirrored about the vertical axis.
+    set core {
+        {Ip In Ip In}
+        {In Sp Sn Ip}
+        {Ip Sn Sp In}
+        {In Ip In Ip}
+    }
+    set plates {Ip {vgp outp} In {vgn outn} Sp {tp bp} Sn {tn bn}}
+    # A via4 must not sit on the capacitor contact, so the contact is kept to
+    # the east 5% of each unit and a met4 bar across the middle of every
+    # unit carries the via4 landings. Plain met4 over the plate extracts as
+    # top-to-bottom coupling that the capm layer in fact shields, so the bar
+    # is kept small and the same in every unit.
+    set unit 15.8
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            set x [expr {$ax + $xpitch * $i}]
+            set y [expr {$ay + $ypitch * $j}]
+            place XC${i}${j} sky130_fd_pr__cap_mim_m3_1 $x $y w $unit l $unit ccov -5
+            rect m4 [expr {$x - 7.1}] [expr {$y - 0.65}] [expr {$x + 6.4}] [expr {$y + 0.65}]
+            if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+                # dummy: top plate shorted to the bottom-plate strip
+                rect m4 [expr {$x + 6.9}] [expr {$y - 7.0}] [expr {$x + 8.4}] [expr {$y + 7.0}]
+            }
+        }
+    }
+
+    # dummy ring bottom plates joined in met3, and tied to vssa
+    for {set k 0} {$k < 5} {incr k} {
+        foreach j {0 5} {
+            set x [expr {$ax + $xpitch * $k}]
+            set y [expr {$ay + $ypitch * $j}]
+            rect m3 [expr {$x + 8.7}] [expr {$y - 3.0}] [expr {$x + $xpitch - 8.7}] [expr {$y + 3.0}]
+        }
+        foreach i {0 5} {
+            set x [expr {$ax + $xpitch * $i}]
+            set y [expr {$ay + $ypitch * $k}]
+            rect m3 [expr {$x - 3.0}] [expr {$y + 8.0}] [expr {$x + 3.0}] [expr {$y + $ypitch - 8.0}]
+        }
+    }
+    hwire m3 [expr {$ay + $ypitch}] [expr {$xvss - 0.5}] [expr {$ax - 8.5}] 1.0
+    via2 $xvss [expr {$ay + $ypitch}]
+
+    # bottom plates: met3 tabs into the channels, met4 tracks. Channel k
+    # lies above core row k-1 (rows counted from 0). Tabs from below sit
+    # 4 um left of the unit centre, tabs from above 2 um right, so they
+    # never overlap.
+    set reach {
+        {down down down down}
+        {down up up down}
+        {up down down up}
+        {up up up up}
+    }
+    set xmin [dict create]
+    set xmax [dict create]
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 4} {incr c} {
+            set kind [lindex $core $r $c]
+            set net [lindex [dict get $plates $kind] 1]
+            set x [expr {$ax + $xpitch * ($c + 1)}]
+            set y [expr {$ay + $ypitch * ($r + 1)}]
+            set ch [expr {[lindex $reach $r $c] eq "up" ? $r + 1 : $r}]
+            set yt [expr {$ay + $ypitch * $ch + [dict get $chy $ch.$net]}]
+            if {[lindex $reach $r $c] eq "up"} {
+                set xt [expr {$x - 4.0}]
+                vwire m3 $xt [expr {$y + 8.0}] [expr {$yt + 0.19}] 0.6
+            } else {
+                set xt [expr {$x + 2.0}]
+                vwire m3 $xt [expr {$y - 8.0}] [expr {$yt - 0.19}] 0.6
+            }
+            via3 $xt $yt
+            set key $ch.$net
+            if {![dict exists $xmin $key]} {
+                dict set xmin $key $xt
+                dict set xmax $key $xt
+            }
+            dict set xmin $key [expr {min([dict get $xmin $key], $xt)}]
+            dict set xmax $key [expr {max([dict get $xmax $key], $xt)}]
+        }
+    }
+    foreach ch {0 1 3 4} {
+        set ylo [expr {$ay + $ypitch * $ch + [dict get $chy $ch.outp]}]
+        set yhi [expr {$ay + $ypitch * $ch + [dict get $chy $ch.outn]}]
+        hwire m4 $ylo [expr {[dict get $xmin $ch.outp] - 0.3}] $xe1 0.4
+        via4 $xe1 [expr {$ylo - 0.45}]
+        hwire m4 $yhi [expr {[dict get $xmin $ch.outn] - 0.3}] $xe2 0.4
+        via4 $xe2 [expr {$yhi + 0.45}]
+    }
+    hwire m4 $ybp $xjbp [expr {[dict get $xmax 2.bp] + 0.3}] 0.4
+    hwire m4 $ybn $xjbn [expr {[dict get $xmax 2.bn] + 0.3}] 0.4
+
+    # output buses from the top channel down to the switch tracks
+    set ysp [dict get $south sd.outp]
+    set ysn [dict get $south sd.outn]
+    vwire m5 $xe1 [expr {$ysp - 0.8}] [expr {$ay + 4 * $ypitch + [dict get $chy 4.outp] + 0.35}] 1.6
+    vwire m5 $xe2 [expr {$ysn - 0.8}] [expr {$ay + 4 * $ypitch + [dict get $chy 4.outn] + 1.25}] 1.6
+    stack $xe1 $ysp 3 5
+    stack $xe2 $ysn 3 5
+    dict lappend south xs.sd.outp $xe1
+    dict lappend south xs.sd.outn $xe2
+
+    # top plates: one met5 track per net over each column, via4 onto the
+    # plates, landing on the switch tracks below the array
+    for {set c 0} {$c < 4} {incr c} {
+        set x [expr {$ax + $xpitch * ($c + 1)}]
+        set nets {}
+        for {set r 0} {$r < 4} {incr r} {
+            set net [lindex [dict get $plates [lindex $core $r $c]] 0]
+            if {$net ni $nets} {lappend nets $net}
+        }
+        set k 0
+        foreach net $nets {
+            set xt [expr {$x - 6.4 + 3.2 * $k}]
+            set ytop 0
+            for {set r 0} {$r < 4} {incr r} {
+                if {[lindex [dict get $plates [lindex $core $r $c]] 0] ne $net} continue
+                set y [expr {$ay + $ypitch * ($r + 1)}]
+                via4 $xt $y
+                set ytop $y
+            }
+            set yl [dict get $south sd.$net]
+            vwire m5 $xt [expr {$yl - 0.8}] [expr {$ytop + 0.8}] 1.6
+            stack $xt $yl 3 5
+            dict lappend south xs.sd.$net $xt
+            incr k
+        }
+    }
+
+    # CMFB capacitors west of the array, above the switch tracks they use:
+    # p on the left, n on the right, Cr under Cc. The Cc risers pass beside
+    # the narrower Cr.
+    set colw 11.86
+    set xleft [expr {$x0 + $colw / 2.0}]
+    set xright [expr {$xleft + $colw + 1.5}]
+    set ycr [expr {$ysd_s + 0.8 * ([llength $south_sd] - 1) + 2.4 + 7.1 / 2.0}]
+    set ycc [expr {$ycr + 7.1 / 2.0 + 0.2 + 1.5 + 0.2 + 5.0}]
+    set caps [list \
+        [list XCrp $xleft $ycr 7.1 crpl crpr 0.0] \
+        [list XCrn $xright $ycr 7.1 crnl crnr 0.0] \
+        [list XCcp $xleft $ycc 10 outp cmfb -5.0] \
+        [list XCcn $xright $ycc 10 outn cmfb -5.0]]
+    foreach cap $caps {
+        lassign $cap name x y w tnet bnet dx
+        place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w
+        set g [mim_geo $x $y $w $w]
+        set yt [dict get $south sd.$tnet]
+        vwire m4 [expr {$x + $dx}] [dict get $g top_y0] [expr {$yt - 0.2}] 0.6
+        via3 [expr {$x + $dx}] $yt
+        dict lappend south xs.sd.$tnet [expr {$x + $dx}]
+        set xs [dict get $g strip_x]
+        set yt [dict get $south sd.$bnet]
+        vwire m4 $xs [dict get $g strip_y0] [expr {$yt - 0.2}] 0.48
+        via3 $xs $yt
+        dict lappend south xs.sd.$bnet $xs
+    }
+
+    # supply straps, bottom to top of the switch banks
+    set ybase [expr {[dict get $south ybot] - 0.5}]
+    set yroof [expr {[dict get $sel ytop] + 0.5}]
+    vwire m2 $xvss $ybase $yroof 1.0
+    vwire m2 $xvdd $ybase $yroof 1.0
+
+    # ports: switch inputs on the track ends, the OTA side on the east edge.
+    # Tracks go in first, since a label takes the top layer under it.
+    foreach net {vgp vgn outp outn cmfb} {
+        dict lappend south xs.sd.$net [expr {$xeast + 0.2}]
+    }
+    set y2 [expr {[dict get $sel b.db] + 0.8}]
+    hwire m3 $y2 [expr {$x0 - 1.0}] [expr {$x0 + 1.0}] 0.4
+    bank_tracks $tg
+    bank_tracks $sel
+    bank_tracks $south
+
+    pin vssa m2 $xvss [expr {$ybase + 0.5}]
+    pin vdda m2 $xvdd [expr {$ybase + 0.5}]
+    foreach {group ch net} {
+        tg sd vinp  tg sd vinn  tg sd refp  tg sd refn
+        tg a p1d  tg b p1db  sel a d  sel a db  sel a p2d
+        south sd vcm  south sd vbcm  south sd vcmi
+        south a p1  south a p2  south a rst
+        south b p1b  south b p2b  south b rstb
+    } {
+        set geo [set $group]
+        set x [expr {[tcl::mathfunc::min {*}[dict get $geo xs.$ch.$net]] - 0.2}]
+        pin $net m3 $x [dict get $geo $ch.$net]
+    }
+    foreach net {vgp vgn outp outn cmfb} {
+        pin $net m3 [expr {$xeast + 0.2}] [dict get $south sd.$net]
+    }
+    # p2db drives nothing here; it gets a stub of its own to carry the label
+    pin p2db m3 [expr {$x0 - 0.8}] $y2
+}

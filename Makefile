@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 # Each bench runs once per entry, as BENCH or BENCH@N for another N
 RTL_BENCHES := tb_digital tb_digital@192 tb_cosim
 
-.PHONY: all sim test cosim layout model model-sweep pictures rtl-test unit signoff crossings datasheet clean
+.PHONY: all sim test cosim layout model model-sweep method pictures rtl-test unit signoff crossings datasheet clean
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -66,6 +66,15 @@ model-sweep: cosim layout model
 	@mkdir -p build/crossings
 	signoff sim crossings/model_sweep.toml sweep -j 4 --out build/signoff/model_sweep \
 		| tee build/crossings/model_sweep.txt
+
+# Outside CI: one conversion at typical and slow under the trapezoidal rule and Gear, each at
+# 50 and 20 ns step limits (about 25 minutes of one core each)
+METHOD_RUNS := trap50 trap20 gear50 gear20
+
+method: cosim layout
+	@mkdir -p build/crossings
+	signoff sim crossings/method.toml $(METHOD_RUNS) -j 4 --out build/signoff/method \
+		| tee build/crossings/method.txt
 
 clean:
 	rm -rf build

@@ -19,10 +19,25 @@ Rinn inn_s vinn 1k
 * ngspice's default tolerances: at reltol = 5e-3 the code moved by 5 LSB
 .tran 2n 537.6u 0 50n
 .save v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
-+ v(code3) v(code2) v(code1) v(code0)
++ v(code3) v(code2) v(code1) v(code0) v(vdd) v(xcore.rst)
 
 .control
 run
+meas tran vsup find v(vdd) at=1u
+let half = vsup/2
+
+* rst must stay low from each release to the end of that conversion
+meas tran t_release1 when v(xcore.rst)=$&half fall=1
+meas tran t_release2 when v(xcore.rst)=$&half fall=2
+let t_watch1 = t_release1 + 10n
+let t_watch2 = t_release2 + 10n
+meas tran rst_peak1 max v(xcore.rst) from=$&t_watch1 to=278u
+meas tran rst_peak2 max v(xcore.rst) from=$&t_watch2 to=537.5u
+let rst_peak_pct = 100*rst_peak1/vsup
+if rst_peak2 > rst_peak1
+  let rst_peak_pct = 100*rst_peak2/vsup
+end
+echo "rst_peak_pct = $&rst_peak_pct"
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

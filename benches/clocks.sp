@@ -25,6 +25,7 @@ Cdload d 0 5f
 
 .tran 1n 6u 0 5n
 .save v(vdd) v(xcore.p1) v(xcore.p1d) v(xcore.p2) v(xcore.p2d) v(xcore.strobe) v(xcore.rst)
++ v(xcore.xclk.rst_x)
 
 .control
 run
@@ -61,5 +62,19 @@ echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "strobe_to_p1_fall_ns = $&strobe_to_p1_fall_ns"
 echo "strobe_to_p2d_ns = $&strobe_to_p2d_ns"
 echo "rst_after_p2d_ns = $&rst_after_p2d_ns"
+
+* reset latch: how far its held node moves from the rail, low through the reset and high
+* after the release, across every p1 edge
+meas tran held_low_max max v(xcore.xclk.rst_x) from=1u to=3u
+meas tran held_high_min min v(xcore.xclk.rst_x) from=3.1u to=6u
+let latch_low_mv = 1000*held_low_max
+let latch_high_mv = 1000*(vsup - held_high_min)
+let latch_disturb_pct = 100*held_low_max/vsup
+if held_low_max < vsup - held_high_min
+  let latch_disturb_pct = 100*(vsup - held_high_min)/vsup
+end
+echo "latch_low_mv = $&latch_low_mv"
+echo "latch_high_mv = $&latch_high_mv"
+echo "latch_disturb_pct = $&latch_disturb_pct"
 .endc
 .end

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """The convert bench as a command: one transistor conversion, then the model at the same corner."""
 
+import argparse
 import math
 import os
+import resource
 import pathlib
 import re
 import subprocess
@@ -22,7 +24,7 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-RECORDS = ["power_mw", "v1_start_mv", "v2_start_mv"]
+RECORDS = ["power_mw", "v1_start_mv", "v2_start_mv", "rst_peak_pct", "time_points"]
 
 
 class Failure(Exception):
@@ -83,6 +85,27 @@ def corner_deck(template, header, netlist, overrides, folder):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
 
 
+def integration(text, method, step):
+    """The deck with its integration method and the .tran step limit set.
+
+    The deck's own .tran line must be the plain form TSTEP TSTOP TSTART TMAX.
+    """
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if re.match(r"\s*\.tran\s", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise Failure(f"the deck has {len(found)} .tran lines, expected one")
+    fields = lines[found[0]].split()
+    if len(fields) != 5:
+        raise Failure(f"cannot set the step limit in: {lines[found[0]].strip()}")
+    if step:
+        fields[4] = step
+    lines[found[0]] = " ".join(fields)
+    if method:
+        lines = [line for line in lines if not re.match(r"\s*\.options\s+method\s*=", line, re.IGNORECASE)]
+        lines.insert(lines.index(" ".join(fields)), f".options method={method}")
+    return "\n".join(lines) + "\n"
+
+
 # Lines of an ngspice log that make its results worthless
 TROUBLE = re.compile(
     r"^\s*(error|fatal)\b|error:|timestep too small|aborted|undefined parameter|"
@@ -118,7 +141,18 @@ def run(command, log_path, folder):
         raise Failure(f"{' '.join(command)} exited with {result.returncode}; see {log_path}")
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--method", choices=["trap", "gear"],
+                        help="integration method in place of the deck's own")
+    parser.add_argument("--step", help="the .tran step limit in place of the deck's own, such as 20n")
+    parser.add_argument("--transistors-only", action="store_true",
+                        help="skip the model, for comparing integration settings")
+    return parser.parse_args()
+
+
 def main():
+    options = arguments()
     try:
         folder = pathlib.Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
@@ -131,8 +165,14 @@ def main():
         (folder / ".spiceinit").write_text(SPICEINIT)
         template = DECK.read_text()
         target = float(os.environ.get("SIGNOFF_UIN") or deck_default(template, "uin"))
-        (folder / "convert.sp").write_text(corner_deck(template, header, netlist, overrides, folder))
+        deck = corner_deck(template, header, netlist, overrides, folder)
+        if options.method or options.step:
+            deck = integration(deck, options.method, options.step)
+        (folder / "convert.sp").write_text(deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         run(["stdbuf", "-oL", "ngspice", "-b", "convert.sp"], folder / "convert.log", folder)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         log = (folder / "convert.log").read_text()
         trouble = TROUBLE.search(log)
         if trouble:
@@ -143,6 +183,13 @@ def main():
         if not found:
             raise Failure("the conversion gave no code")
         transistor_code = found[0]
+        if options.transistors_only:
+            print(f"code = {transistor_code}")
+            print(f"err_lsb = {codes.number(transistor_code - 2048 * target)}")
+            print(f"cpu_s = {cpu:.1f}")
+            for name in RECORDS:
+                print(f"{name} = {codes.number(records[name])}")
+            return 0
 
         # model at the same corner, from its own characterisation
         model_file = folder / "model_code.txt"
@@ -163,6 +210,7 @@ def main():
     print(f"model_code = {model_code}")
     print(f"err_lsb = {codes.number(transistor_code - 2048 * target)}")
     print(f"model_diff_lsb = {model_code - transistor_code}")
+    print(f"cpu_s = {cpu:.1f}")
     for name in RECORDS:
         print(f"{name} = {codes.number(records[name])}")
     return 0

@@ -44,13 +44,16 @@ Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
 .csparam vref_cs = {vref}
+.csparam vdd_cs = {vdd}
 .tran 2n 46.4u 0 10n
-.save v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi)
+.save v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi) v(rst)
 
 .control
 * one transient at each common mode; V1 in p1 of clock 16 against clock 0, over 16 b
 let lsb = 2*vref_cs/4096
 set lsb = $&lsb
+let half = vdd_cs/2
+let rst_peak_pct = 0
 foreach cm 0.9 0.6 1.2
   alter vicm dc = $cm
   run
@@ -61,6 +64,14 @@ foreach cm 0.9 0.6 1.2
   meas tran vg_cm find vg at=46.3u
   let u_err = (v1_last - v1_first)*3/16
   let vg_mv = 1000*vg_cm
+
+  * rst must stay low from its release to the end of the run
+  meas tran t_release when v(rst)=$&half fall=1
+  let t_watch = t_release + 10n
+  meas tran rst_peak max v(rst) from=$&t_watch to=46.4u
+  if 100*rst_peak/vdd_cs > rst_peak_pct
+    let rst_peak_pct = 100*rst_peak/vdd_cs
+  end
   if $cm = 0.9
     set u_mid = $&u_err
     set vg_mid = $&vg_mv
@@ -85,5 +96,6 @@ echo "sum_cm_low_mv = $vg_low"
 echo "sum_cm_high_mv = $vg_high"
 echo "shift_low_lsb = $&shift_low_lsb"
 echo "shift_high_lsb = $&shift_high_lsb"
+echo "rst_peak_pct = $&rst_peak_pct"
 .endc
 .end

@@ -41,7 +41,7 @@ Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
 .tran 2n 31.4u 0 10n
-.save v(o1p) v(o1n)
+.save v(o1p) v(o1n) v(vdd) v(rst)
 
 .control
 run
@@ -54,5 +54,14 @@ let vos_mv = 1000*(v1_last - v1_first)*3/16
 let v1_first_mv = 1000*v1_first
 echo "v1_first_mv = $&v1_first_mv"
 echo "vos_mv = $&vos_mv"
+
+* rst must stay low from its release to the end of the run
+meas tran vsup find v(vdd) at=1u
+let half = vsup/2
+meas tran t_release when v(rst)=$&half fall=1
+let t_watch = t_release + 10n
+meas tran rst_peak max v(rst) from=$&t_watch to=31.4u
+let rst_peak_pct = 100*rst_peak/vsup
+echo "rst_peak_pct = $&rst_peak_pct"
 .endc
 .end

@@ -72,9 +72,12 @@ let step_mv = 1000*step_v
 let cm1 = (v(o1p) + v(o1n))/2
 meas tran out_cm find cm1 at=30.45u
 let out_cm_err_mv = 1000*(out_cm - vsup/2)
-meas tran rst_at_check find v(rst) at=$&t_check
+meas tran t_release when v(rst)=$&half fall=1
+let t_watch = t_release + 10n
+meas tran rst_peak max v(rst) from=$&t_watch to=35.45u
+let rst_peak_pct = 100*rst_peak/vsup
 echo "out_cm_err_mv = $&out_cm_err_mv"
-echo "rst_at_check_v = $&rst_at_check"
+echo "rst_peak_pct = $&rst_peak_pct"
 echo "step_mv = $&step_mv"
 echo "static_err_pct = $&static_pct"
 echo "err_pct = $&err_pct"

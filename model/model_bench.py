@@ -192,6 +192,8 @@ def command_figures(arguments):
     except measure.Failure as error:
         raise Failure(str(error))
     (workdir / "model_cpu.txt").write_text(f"cpu_seconds {cpu_seconds():.1f}\n")
+    # the first integrator's systematic offset, vos,1 + qinj,1, input-referred
+    results["offset_uv"] = 1e6 * (params["offset1"] + params["injection1"])
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 

@@ -125,10 +125,18 @@ XMltna lt_pd rst_l vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * clocked keeper, off while p1 is high
 * Clock devices sit at the rails. With the data devices there instead, the stack node kept
 * a full rail from the last conversion and flipped the latch by charge sharing when p1 fell.
+* Each keeper half has two clock devices in parallel, one on an earlier and one on a later
+* copy of p1, so it turns on before the input path lets go when p1 falls and turns off only
+* after the input path has taken over when p1 rises. rst_x is never undriven.
 XMlkpa lk_pu dp1_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlkpc lk_pu ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlkpb rst_x rst_y lk_pu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlknb rst_x rst_y lk_pd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlkna lk_pd dp1_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlknc lk_pd dp1_tb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* late copy of p1 low, for the keeper's second pull-down
+XMltbp dp1_tb dp1_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMltbn dp1_tb dp1_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlop rst_y rst_x vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlon rst_y rst_x vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdrs_s1p drs_b rst_y vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -186,6 +194,7 @@ Cw_lt_pd lt_pd vssa 2f
 Cw_lk_pu lk_pu vssa 2f
 Cw_rst_y rst_y vssa 2f
 Cw_lk_pd lk_pd vssa 2f
+Cw_dp1_tb dp1_tb vssa 2f
 Cw_drs_b drs_b vssa 2f
 Cw_drs_t drs_t vssa 2f
 .ends clkgen

@@ -80,3 +80,24 @@ def test_trouble_in_the_log(line):
 
 def test_clean_log():
     assert not convert.TROUBLE.search("Warning: Dynamic gmin stepping failed\npower_mw = 0.29\n")
+
+
+def test_integration_sets_method_and_step_limit():
+    deck = convert.integration("title\n.tran 2n 279.6u 0 50n\n.end\n", "gear", "20n")
+    lines = deck.splitlines()
+    assert lines[1:3] == [".options method=gear", ".tran 2n 279.6u 0 20n"]
+
+
+def test_integration_refuses_two_tran_lines():
+    with pytest.raises(convert.Failure):
+        convert.integration("t\n.tran 2n 1u 0 5n\n.tran 2n 1u 0 5n\n", "trap", "50n")
+
+
+def test_integration_refuses_a_tran_line_without_step_limit():
+    with pytest.raises(convert.Failure):
+        convert.integration("t\n.tran 2n 1u\n", "trap", "50n")
+
+
+def test_integration_replaces_the_decks_own_method():
+    deck = convert.integration("t\n.options method=gear\n.tran 2n 1u 0 50n\n", "trap", None)
+    assert deck.splitlines()[1:] == [".options method=trap", ".tran 2n 1u 0 50n"]

@@ -1,5 +1,52 @@
 # ota1 layout: folded-cascode OTA of the first integrator
 
+# Device sizes
+# w is the finger width and nf the fingers of one device, as in the
+# schematic.  XM1, XM3 and XM10/XM11 must keep one w and l, because their
+# currents then go as their finger counts.
+set ota1_size {
+    XM1      {w 8 l 4 nf 3}
+    XM2      {w 3 l 0.5 nf 3}
+    XM3      {w 8 l 4 nf 24}
+    pair     {w 10 l 0.5 nf 40}
+    sink     {w 3.5 l 6 nf 12}
+    ncascode {w 4 l 1 nf 12}
+    source   {w 8 l 4 nf 12}
+    pcascode {w 3 l 0.5 nf 12}
+}
+
+# Unit orders, n for the foldn side (XM4, XM6, XM8, XM10, XM12)
+# Pair and top-source units are two fingers, and the pair's order repeats
+# along its row.  The first half of the top sources lies west of XM1 and the
+# second half east of it.  Each cascode letter is a cell of its own, and XM2
+# sits at the middle of the PMOS cascodes.
+set ota1_order {
+    pair    {n p p n}
+    source  {n p p n p n p n n p n p}
+    cascode {n p p n}
+}
+
+# Sink rows, top down, as {centre units}
+# Their drain rails swap places from row to row, so list an even number.
+set ota1_sink_rows {
+    11.985 {n p p n n p}
+    5.725  {p n n p p n}
+}
+
+# Row centres and supply rails
+# Guard rings are 1.5 um apart between NMOS rows and 2.5 um apart where an
+# n-well takes part, so the rows must be restacked when a w changes.  The
+# west pins follow the pair, the NMOS cascodes and the top sink row.
+set ota1_rows {
+    vssa_top    2.0
+    ncascode    18.805
+    pair        29.92
+    tail        43.08
+    pcascode    52.74
+    source      62.4
+    vdda_bottom 68.73
+}
+
 # Column of via1 cuts, height tall, by the kit's via proc
 proc via1_column {x y height} {
     set hh [expr {$height / 2.0}]
@@ -14,6 +61,17 @@ proc riser {x ys} {
     vwire m3 $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.6
     foreach y $ys {
         via2 $x $y
+    }
+}
+
+# m3 risers of a p/n pair at -x and x, drawn over the same span so that
+# both nets cross the same rails
+proc twin_risers {x ys_n ys_p} {
+    set ys [lsort -real [concat $ys_n $ys_p]]
+    riser -$x $ys_n
+    riser $x $ys_p
+    foreach side [list -$x $x] {
+        vwire m3 $side [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.6
     }
 }
 
@@ -90,26 +148,28 @@ proc tap_ring {fet y {sides {left right}}} {
     }
 }
 
-# Gate bar over the top contacts of fingers first..last, returns the y of
-# its vias.  The m1 is widened towards the ring, because the contact row
-# alone is too narrow for a via1.  With a list of fingers in vias, only those
-# get a via1 and the bar stays on m1.
-proc gate_bar {fet first last {vias {}}} {
-    set y [expr {[dict get $fet y] + [dict get $fet pad]}]
+# Gate bar over the top (or bottom) contacts of fingers first..last, returns
+# the y of its vias.  The m1 is widened away from the diffusion, because the
+# contact row alone is too narrow for a via1.  With a list of fingers in vias,
+# only those get a via1 and the bar stays on m1.
+proc gate_bar {fet first last {vias {}} {side top}} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set y [expr {[dict get $fet y] + $sign * [dict get $fet pad]}]
     set half [dict get $fet pad_half]
     set x1 [expr {[finger_x $fet $first] - $half}]
     set x2 [expr {[finger_x $fet $last] + $half}]
-    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.205}]
+    rect m1 $x1 [expr {$y - $sign * 0.115}] $x2 [expr {$y + $sign * 0.205}]
+    set y [expr {$y + $sign * 0.045}]
     if {$vias eq {}} {
         for {set j $first} {$j <= $last} {incr j} {
             lappend vias $j
         }
-        hwire m2 [expr {$y + 0.045}] $x1 $x2 0.36
+        hwire m2 $y $x1 $x2 0.36
     }
     foreach j $vias {
-        via1_column [finger_x $fet $j] [expr {$y + 0.045}] 0.26
+        via1_column [finger_x $fet $j] $y 0.26
     }
-    return [expr {$y + 0.045}]
+    return $y
 }
 
 # Gate contacts of fingers first..last out across the ring to a via1 at y
@@ -157,115 +217,280 @@ proc stripes_to_ring {fet stripes} {
     }
 }
 
+proc device_size {device key} {
+    global ota1_size
+    return [dict get $ota1_size $device $key]
+}
+
+# Generator parameters for a cell of nf fingers of a device's size
+proc fingers {device nf args} {
+    return [list w [device_size $device w] l [device_size $device l] nf $nf {*}$args]
+}
+
+proc count {list item} {
+    return [llength [lsearch -all -exact $list $item]]
+}
+
+# Stripe nets for nf fingers alternating between a and b
+proc alternate {a b nf} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 ? $b : $a}]
+    }
+    return $nets
+}
+
+# Drain and source rails spread evenly over the finger width, top down
+proc rails {nets w} {
+    set pitch [expr {double($w) / [llength $nets]}]
+    set height [expr {min($pitch - 0.3, 1.4)}]
+    set rails {}
+    set k 0
+    foreach net $nets {
+        dict set rails $net [list [expr {$w / 2.0 - $pitch * ($k + 0.5)}] $height]
+        incr k
+    }
+    return $rails
+}
+
+proc rail_y {fet rails net} {
+    return [expr {[dict get $fet y] + [lindex [dict get $rails $net] 0]}]
+}
+
+proc rail_wire {fet rails net x1 x2} {
+    lassign [dict get $rails $net] y height
+    hwire m2 [expr {[dict get $fet y] + $y}] $x1 $x2 $height
+}
+
+# Cells in a row from west to east, sharing their guard ring sides and
+# centred on x = 0.  cells alternates names and generator parameters.
+# Each cell is first placed apart from the others, because Magic drops an
+# instance that lands exactly on an identical one.
+proc place_row {device y cells} {
+    set fets {}
+    set width 0
+    set apart 1000
+    foreach {name params} $cells {
+        set fet [place_fet $name $device $apart $y $params]
+        lappend fets $name $fet
+        set width [expr {$width + 2 * [dict get $fet ring_x]}]
+        incr apart 1000
+    }
+    set x [expr {-$width / 2.0}]
+    set row {}
+    foreach {name fet} $fets {
+        set ring [dict get $fet ring_x]
+        set x [snap5 [expr {$x + $ring}]]
+        set shift [expr {$x - [dict get $fet x]}]
+        select cell $name
+        move e [snap5 $shift]um
+        select clear
+        dict set fet x $x
+        dict set fet x0 [expr {[dict get $fet x0] + $shift}]
+        lappend row $fet
+        set x [expr {$x + $ring}]
+    }
+    return $row
+}
+
+# One-finger dummy at a row end, gate, source and drain on the ring's rail
+# The stripes reach down on m2 from y_via to the rail at y_rail.
+proc tie_end_dummy {fet end y_via y_rail} {
+    tie_dummy $fet $end
+    set y [dict get $fet y]
+    foreach k {0 1} {
+        via1_column [stripe_x $fet $k] [expr {$y + $y_via}] 0.3
+    }
+    rect m2 [expr {[stripe_x $fet 0] - 0.13}] [expr {$y + $y_rail}] \
+        [expr {[stripe_x $fet 1] + 0.13}] [expr {$y + $y_via + 0.2}]
+}
+
+# Substrate tap strip with li and m1 over it
+proc ptap_strip {x1 y1 x2 y2} {
+    box [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
+    sky130::subconn_draw
+    box [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
+    sky130::mcon_draw
+}
+
 proc draw_ota1 {} {
+    global ota1_order ota1_sink_rows ota1_rows
     load ota1
     drc off
 
     set pfet sky130_fd_pr__pfet_01v8
     set nfet sky130_fd_pr__nfet_01v8
+    set rows $ota1_rows
 
     # Block outline, centred on x = 0
     set west -66.5
     set east 66.5
     set strap 65.25
 
-    # Row centres, bottom up
-    # Guard rings are 1.5 um apart between NMOS rows and 2.5 um apart where an
-    # n-well takes part.
-    set vssa_top 2.0
-    set y_sinks_b 5.725
-    set y_sinks_a 11.985
-    set y_ncasc 18.805
-    set y_pair 29.92
-    set y_tail 43.08
-    set y_pcasc 52.74
-    set y_sources 62.4
-    set vdda_bottom 68.73
+    # Orders against the finger counts
+    set order [dict get $ota1_order source]
+    if {[count $order n] != [device_size source nf] / 2 || [count $order p] != [count $order n]} {
+        error "source order does not give [device_size source nf] fingers a side"
+    }
+    set order [dict get $ota1_order cascode]
+    if {[count $order n] != [count $order p]} {
+        error "cascode order is unbalanced"
+    }
+    set units {}
+    foreach {y row} $ota1_sink_rows {
+        lappend units {*}$row
+    }
+    if {[count $units n] != [device_size sink nf] / 2 || [count $units p] != [count $units n]} {
+        error "sink rows do not give [device_size sink nf] fingers a side"
+    }
 
-    # Two-finger units in ABBA order, 1 on the n side
-    set abba {1 0 0 1}
-
-    # Top sources XM10/XM11 beside the reference XM1
-    # XM1 has an odd finger count, so it sits at the west end where its
-    # dummy can be shorted on mirror.
-    set fet [place_fet sources $pfet 0 $y_sources {w 8 l 4 nf 29}]
-    set nets {mirror mirror vdda mirror vdda}
-    for {set u 0} {$u < 12} {incr u} {
-        lappend nets [expr {[lindex $abba [expr {$u % 4}]] ? "sourcen" : "sourcep"}] vdda
+    # Top sources XM10/XM11 either side of the reference XM1
+    # XM1 has an odd finger count, so it takes a diffusion of its own between
+    # the two halves, and only the row ends carry dummies.
+    set y_sources [dict get $rows source]
+    set order [dict get $ota1_order source]
+    set half [expr {[llength $order] / 2}]
+    set west_units [lrange $order 0 [expr {$half - 1}]]
+    set east_units [lrange $order $half end]
+    set ref_nf [device_size XM1 nf]
+    lassign [place_row $pfet $y_sources [list \
+        sources_w [fingers source [expr {2 * $half + 1}]] \
+        reference [fingers XM1 $ref_nf] \
+        sources_e [fingers source [expr {2 * [llength $east_units] + 1}]]]] \
+        west_cell reference east_cell
+    set rails [rails {vdda sourcen sourcep mirror} [device_size source w]]
+    set nets {vdda vdda}
+    foreach unit $west_units {
+        lappend nets source$unit vdda
+    }
+    tap_stripes $west_cell $nets $rails
+    set nets {vdda}
+    foreach unit $east_units {
+        lappend nets source$unit vdda
     }
     lappend nets vdda
-    set rails {vdda {2.85 1.2} sourcen {0.95 1.2} sourcep {-0.95 1.2} mirror {-2.85 1.2}}
-    tap_stripes $fet $nets $rails
-    tap_ring $fet 2.85
-    tie_dummy $fet left
-    tie_dummy $fet right
-    set ring [dict get $fet ring_x]
-    hwire m2 [expr {$y_sources + 2.85}] [expr {-$ring - 0.3}] [expr {$strap + 0.55}] 1.2
-    hwire m2 [expr {$y_sources + 0.95}] [stripe_x $fet 5] [stripe_x $fet 27] 1.2
-    hwire m2 [expr {$y_sources - 0.95}] [stripe_x $fet 5] [stripe_x $fet 27] 1.2
-    hwire m2 [expr {$y_sources - 2.85}] [expr {[stripe_x $fet 0] - 0.3}] -17.5 1.2
-    set ib1_top [gate_bar $fet 1 27]
-    via2 $strap [expr {$y_sources + 2.85}]
+    tap_stripes $east_cell $nets $rails
+    tap_stripes $reference [alternate mirror vdda $ref_nf] $rails
+    tie_dummy $west_cell left
+    tie_dummy $east_cell right
+    set y_vdda [lindex [dict get $rails vdda] 0]
+    tap_ring $west_cell $y_vdda left
+    tap_ring $east_cell $y_vdda right
+    set east_nf [dict get $east_cell nf]
+    set ring_west [expr {[dict get $west_cell x] - [dict get $west_cell ring_x]}]
+    rail_wire $west_cell $rails vdda [expr {$ring_west - 0.3}] [expr {$strap + 0.55}]
+    foreach net {sourcen sourcep} {
+        rail_wire $west_cell $rails $net [stripe_x $west_cell 2] \
+            [stripe_x $east_cell [expr {$east_nf - 2}]]
+    }
+    rail_wire $reference $rails mirror [expr {[stripe_x $reference 0] - 0.3}] \
+        [expr {[stripe_x $reference $ref_nf] + 0.3}]
+    set ib1_top [gate_bar $west_cell 1 [expr {[dict get $west_cell nf] - 1}]]
+    gate_bar $reference 0 [expr {$ref_nf - 1}]
+    gate_bar $east_cell 0 [expr {$east_nf - 2}]
+    hwire m2 $ib1_top [finger_x $west_cell 1] [finger_x $east_cell [expr {$east_nf - 2}]] 0.36
+    via2 $strap [expr {$y_sources + $y_vdda}]
+    set source_rails $rails
 
-    # PMOS cascodes XM12/XM13 as ABBA cells, XM2 to the west
-    # The cells share their guard ring sides.  cell_x is half a six-finger
-    # cell and 1.755 um half the three-finger XM2.
-    set cell_x 2.94
-    set ladder {}
-    foreach {name x side} [list pcasc_na [expr {-3 * $cell_x}] n pcasc_pa [expr {-$cell_x}] p \
-                               pcasc_pb $cell_x p pcasc_nb [expr {3 * $cell_x}] n] {
-        set fet [place_fet $name $pfet $x $y_pcasc {w 3 l 0.5 nf 6}]
-        tap_stripes $fet [list source$side out$side source$side out$side source$side out$side source$side] \
-            {sourcen {1.125 0.5} outn {0.375 0.5} outp {-0.375 0.5} sourcep {-1.125 0.5}}
-        gate_bar $fet 0 5
-        lappend ladder $fet
+    # PMOS cascodes XM12/XM13, XM2 at the centre and dummies at the ends
+    # XM2 has no bottom gate contacts, so its stripes run down in m1 past its
+    # ring to mirror and ib1 rails under the row.  That makes its ring shorter
+    # than its neighbours', so it leaves the contacts of the shared sides to
+    # them (their rows of contacts would not line up).
+    set y_pcasc [dict get $rows pcascode]
+    set order [dict get $ota1_order cascode]
+    set cell_nf [expr {[device_size pcascode nf] / [count $order n]}]
+    set cells [list pcasc_dummy_w [fingers pcascode 1]]
+    set k 0
+    foreach side $order {
+        if {$k == [llength $order] / 2} {
+            lappend cells cascode_bias [fingers XM2 [device_size XM2 nf] botc 0 \
+                glc 0 grc 0 viagl 0 viagr 0]
+        }
+        lappend cells pcasc_$k [fingers pcascode $cell_nf]
+        incr k
     }
-    set fet [place_fet cascode_bias $pfet [expr {-4 * $cell_x - 1.755}] $y_pcasc {w 3 l 0.5 nf 3}]
-    tap_stripes $fet {mirror ib1 mirror ib1} {mirror {1.125 0.5} ib1 {-1.125 0.5}}
-    gate_bar $fet 0 2
-    set bias_left [expr {[dict get $fet x] - [dict get $fet ring_x]}]
-    tap_ring $fet -1.9 left
-    tap_ring [lindex $ladder end] -1.9 right
-    set rail_x1 [expr {[stripe_x [lindex $ladder 0] 0] - 0.2}]
-    set rail_x2 [expr {[stripe_x [lindex $ladder end] 6] + 0.2}]
-    foreach {y} {1.125 0.375 -0.375 -1.125} {
-        hwire m2 [expr {$y_pcasc + $y}] $rail_x1 $rail_x2 0.5
+    lappend cells pcasc_dummy_e [fingers pcascode 1]
+    set row [place_row $pfet $y_pcasc $cells]
+    set rails [rails {sourcen outn outp sourcep} [device_size pcascode w]]
+    set middle [expr {[llength $order] / 2 + 1}]
+    set bias [lindex $row $middle]
+    set ladder [lreplace [lrange $row 1 end-1] $middle-1 $middle-1]
+    foreach fet $ladder side $order {
+        tap_stripes $fet [alternate source$side out$side $cell_nf] $rails
+        gate_bar $fet 0 [expr {$cell_nf - 1}]
     }
-    set bias_x2 [expr {[stripe_x $fet 3] + 0.2}]
-    hwire m2 [expr {$y_pcasc + 1.125}] -18.3 $bias_x2 0.5
-    hwire m2 [expr {$y_pcasc - 1.125}] -20.3 $bias_x2 0.5
-    set vbpc_y [expr {$y_pcasc + [dict get $fet pad] + 0.045}]
-    hwire m2 $vbpc_y [expr {[finger_x $fet 0] - 0.3}] $east 0.36
-    hwire m2 [expr {$y_pcasc - 1.9}] [expr {$bias_left - 0.3}] [expr {$strap + 0.55}] 0.36
-    via2 $strap [expr {$y_pcasc - 1.9}]
+    set cell [lindex $ladder 0]
+    set y_ring [expr {-[dict get $cell pad]}]
+    set y_low [lindex [dict get $rails sourcep] 0]
+    tie_end_dummy [lindex $row 0] left $y_low $y_ring
+    tie_end_dummy [lindex $row end] right $y_low $y_ring
+    tap_ring [lindex $row 0] $y_ring left
+    tap_ring [lindex $row end] $y_ring right
+    set rail_x1 [expr {[stripe_x $cell 0] - 0.2}]
+    set rail_x2 [expr {[stripe_x [lindex $ladder end] $cell_nf] + 0.2}]
+    foreach net {sourcen outn outp sourcep} {
+        rail_wire $cell $rails $net $rail_x1 $rail_x2
+    }
+    set pcasc_rails $rails
+    set pcasc_cell $cell
+    set vbpc_y [gate_bar $bias 0 [expr {[dict get $bias nf] - 1}]]
+    hwire m2 $vbpc_y [expr {[finger_x $cell 0] - 0.3}] $east 0.36
+    set dummy_left [expr {[dict get [lindex $row 0] x] - [dict get [lindex $row 0] ring_x]}]
+    hwire m2 [expr {$y_pcasc + $y_ring}] [expr {$dummy_left - 0.3}] [expr {$strap + 0.55}] 0.36
+    via2 $strap [expr {$y_pcasc + $y_ring}]
+    set below [expr {$y_pcasc - [dict get $cell ring_bottom]}]
+    set mirror_low [expr {$below - 0.7}]
+    set ib1_low [expr {$below - 1.4}]
+    set k 0
+    foreach net [alternate mirror ib1 [dict get $bias nf]] {
+        set x [stripe_x $bias $k]
+        set y [expr {$net eq "mirror" ? $mirror_low : $ib1_low}]
+        vwire m1 $x [expr {$y - 0.16}] [expr {$y_pcasc - [dict get $bias half_w] + 0.1}] 0.23
+        via1_column $x $y 0.26
+        incr k
+    }
+    set riser_x 4.5
+    set last_mirror [expr {[dict get $bias nf] / 2 * 2}]
+    hwire m2 $mirror_low [expr {-$riser_x - 0.3}] [expr {[stripe_x $bias $last_mirror] + 0.2}] 0.36
+    hwire m2 $ib1_low [expr {[stripe_x $bias 1] - 0.2}] [expr {$riser_x + 0.3}] 0.36
 
     # Tail XM3 with end dummies
-    set fet [place_fet tail $pfet 0 $y_tail {w 8 l 4 nf 26}]
-    set nets {vdda}
-    for {set u 0} {$u < 12} {incr u} {
-        lappend nets vdda tail
+    set y_tail [dict get $rows tail]
+    set tail_nf [expr {[device_size XM3 nf] + 2}]
+    set fet [lindex [place_row $pfet $y_tail [list tail [fingers XM3 $tail_nf]]] 0]
+    set nets {vdda vdda}
+    for {set u 0} {$u < [device_size XM3 nf] / 2} {incr u} {
+        lappend nets tail vdda
     }
-    lappend nets vdda vdda
-    tap_stripes $fet $nets {vdda {2.0 1.6} tail {-2.0 1.6}}
-    tap_ring $fet 2.0
+    lappend nets vdda
+    set rails [rails {vdda tail} [device_size XM3 w]]
+    tap_stripes $fet $nets $rails
+    set y_vdda [lindex [dict get $rails vdda] 0]
+    tap_ring $fet $y_vdda
     tie_dummy $fet left
     tie_dummy $fet right
     set ring [dict get $fet ring_x]
-    hwire m2 [expr {$y_tail + 2.0}] [expr {-$ring - 0.3}] [expr {$strap + 0.55}] 1.6
-    hwire m2 [expr {$y_tail - 2.0}] [stripe_x $fet 2] [stripe_x $fet 24] 1.6
-    set ib1_y [gate_bar $fet 1 24]
-    hwire m2 $ib1_y [finger_x $fet 24] $east 0.36
-    via2 $strap [expr {$y_tail + 2.0}]
+    rail_wire $fet $rails vdda [expr {-$ring - 0.3}] [expr {$strap + 0.55}]
+    rail_wire $fet $rails tail [stripe_x $fet 2] [stripe_x $fet [expr {$tail_nf - 2}]]
+    set ib1_y [gate_bar $fet 1 [expr {$tail_nf - 2}]]
+    hwire m2 $ib1_y [finger_x $fet [expr {$tail_nf - 2}]] $east 0.36
+    via2 $strap [expr {$y_tail + $y_vdda}]
+    set tail_rails $rails
+    set tail_fet $fet
 
-    # Input pair XM4/XM5 in ABBA units, n-well on tail
+    # Input pair XM4/XM5 in two-finger units, n-well on tail
     # XM4 gates rise to inp above the ring and XM5 gates drop to inn below,
     # a mirror image that the drain rails follow.
-    set fet [place_fet pair $pfet 0 $y_pair {w 10 l 0.5 nf 82}]
+    set y_pair [dict get $rows pair]
+    set pair_nf [expr {2 * [device_size pair nf] + 2}]
+    set fet [lindex [place_row $pfet $y_pair [list pair [fingers pair $pair_nf]]] 0]
+    set order [dict get $ota1_order pair]
     set nets {tail}
     set gate_y [expr {[dict get $fet ring_top] + 0.6}]
-    for {set u 0} {$u < 40} {incr u} {
+    for {set u 0} {$u < [device_size pair nf]} {incr u} {
         set first [expr {1 + 2 * $u}]
-        if {[lindex $abba [expr {$u % 4}]]} {
+        if {[lindex $order [expr {$u % [llength $order]}]] eq "n"} {
             lappend nets tail foldn
             gate_riser $fet top $first [expr {$first + 1}] [expr {$y_pair + $gate_y}]
         } else {
@@ -274,104 +499,168 @@ proc draw_ota1 {} {
         }
     }
     lappend nets tail tail
-    tap_stripes $fet $nets {foldn {2.5 1.4} tail {0 1.4} foldp {-2.5 1.4}}
-    tap_ring $fet 0
+    set rails [rails {foldn tail foldp} [device_size pair w]]
+    tap_stripes $fet $nets $rails
+    tap_ring $fet [lindex [dict get $rails tail] 0]
     tie_dummy $fet left
     tie_dummy $fet right
     set ring [dict get $fet ring_x]
-    hwire m2 $y_pair [expr {-$ring - 0.3}] [expr {$ring + 0.3}] 1.4
-    hwire m2 [expr {$y_pair + 2.5}] [stripe_x $fet 2] [stripe_x $fet 80] 1.4
-    hwire m2 [expr {$y_pair - 2.5}] [stripe_x $fet 2] [stripe_x $fet 80] 1.4
+    rail_wire $fet $rails tail [expr {-$ring - 0.3}] [expr {$ring + 0.3}]
+    foreach net {foldn foldp} {
+        rail_wire $fet $rails $net [stripe_x $fet 2] [stripe_x $fet [expr {$pair_nf - 2}]]
+    }
     set inp_y [expr {$y_pair + $gate_y}]
     set inn_y [expr {$y_pair - $gate_y}]
-    hwire m2 $inp_y $west [expr {[finger_x $fet 80] + 0.3}] 0.5
-    hwire m2 $inn_y $west [expr {[finger_x $fet 80] + 0.3}] 0.5
+    hwire m2 $inp_y $west [expr {[finger_x $fet [expr {$pair_nf - 2}]] + 0.3}] 0.5
+    hwire m2 $inn_y $west [expr {[finger_x $fet [expr {$pair_nf - 2}]] + 0.3}] 0.5
+    set pair_rails $rails
+    set pair_fet $fet
 
-    # NMOS cascodes XM8/XM9 as ABBA cells
-    set cell_x 4.44
-    set ladder {}
-    foreach {name x side} [list ncasc_na [expr {-3 * $cell_x}] n ncasc_pa [expr {-$cell_x}] p \
-                               ncasc_pb $cell_x p ncasc_nb [expr {3 * $cell_x}] n] {
-        set fet [place_fet $name $nfet $x $y_ncasc {w 4 l 1 nf 6}]
-        tap_stripes $fet [list fold$side out$side fold$side out$side fold$side out$side fold$side] \
-            {foldn {1.5 0.7} outn {0.5 0.7} outp {-0.5 0.7} foldp {-1.5 0.7}}
-        gate_bar $fet 0 5
-        lappend ladder $fet
+    # NMOS cascodes XM8/XM9, dummies at the ends
+    set y_ncasc [dict get $rows ncascode]
+    set order [dict get $ota1_order cascode]
+    set cell_nf [expr {[device_size ncascode nf] / [count $order n]}]
+    set cells [list ncasc_dummy_w [fingers ncascode 1]]
+    set k 0
+    foreach side $order {
+        lappend cells ncasc_$k [fingers ncascode $cell_nf]
+        incr k
     }
-    tap_ring [lindex $ladder 0] -2.2 left
-    tap_ring [lindex $ladder end] -2.2 right
-    set rail_x1 [expr {[stripe_x [lindex $ladder 0] 0] - 0.2}]
-    set rail_x2 [expr {[stripe_x [lindex $ladder end] 6] + 0.2}]
-    hwire m2 [expr {$y_ncasc + 1.5}] $rail_x1 $rail_x2 0.7
-    hwire m2 [expr {$y_ncasc - 1.5}] $rail_x1 $rail_x2 0.7
-    # Both outputs run the full width to load them equally
-    hwire m2 [expr {$y_ncasc + 0.5}] $west 64.0 0.7
-    hwire m2 [expr {$y_ncasc - 0.5}] $west 64.0 0.7
-    set ring_left [expr {[dict get [lindex $ladder 0] x] - [dict get [lindex $ladder 0] ring_x]}]
-    hwire m2 [expr {$y_ncasc - 2.2}] [expr {$ring_left - 0.3}] [expr {$strap + 0.55}] 0.36
-    via2 $strap [expr {$y_ncasc - 2.2}]
-    set vbnc_y [expr {$y_ncasc + [dict get $fet pad] + 0.045}]
-    hwire m2 $vbnc_y [expr {[finger_x [lindex $ladder 0] 0] - 0.3}] $east 0.36
+    lappend cells ncasc_dummy_e [fingers ncascode 1]
+    set row [place_row $nfet $y_ncasc $cells]
+    set ladder [lrange $row 1 end-1]
+    set rails [rails {foldn outn outp foldp} [device_size ncascode w]]
+    foreach fet $ladder side $order {
+        tap_stripes $fet [alternate fold$side out$side $cell_nf] $rails
+        gate_bar $fet 0 [expr {$cell_nf - 1}]
+        set vbnc_low [gate_bar $fet 0 [expr {$cell_nf - 1}] {} bottom]
+    }
+    set cell [lindex $ladder 0]
+    set last [lindex $ladder end]
+    hwire m2 $vbnc_low [expr {[finger_x $cell 0] - 0.3}] [expr {[finger_x $last [expr {$cell_nf - 1}]] + 0.3}] 0.36
 
-    # Folding sinks XM6/XM7 in two rows, ABBA above and BAAB below
+    # vssa rail under the ring
+    # vbnc has a bar under the row as well as over it, and the vssa rail sits
+    # below the ring, so that foldn and foldp have the same neighbours.
+    set y_ring [expr {-[dict get $cell ring_bottom] - 0.55}]
+    set y_low [lindex [dict get $rails foldp] 0]
+    tie_end_dummy [lindex $row 0] left $y_low $y_ring
+    tie_end_dummy [lindex $row end] right $y_low $y_ring
+    foreach fet [list [lindex $row 0] [lindex $row end]] sign {-1 1} {
+        set x [expr {[dict get $fet x] + $sign * [dict get $fet ring_x]}]
+        vwire m1 $x [expr {$y_ncasc + $y_ring - 0.16}] [expr {$y_ncasc - [dict get $fet pad]}] 0.23
+        via1_column $x [expr {$y_ncasc + $y_ring}] 0.26
+    }
+    set rail_x1 [expr {[stripe_x $cell 0] - 0.2}]
+    set rail_x2 [expr {[stripe_x [lindex $ladder end] $cell_nf] + 0.2}]
+    foreach net {foldn foldp} {
+        rail_wire $cell $rails $net $rail_x1 $rail_x2
+    }
+    # Both outputs run the full width to load them equally
+    foreach net {outn outp} {
+        rail_wire $cell $rails $net $west 64.0
+    }
+    set vbnc_y [expr {$y_ncasc + [dict get $cell pad] + 0.045}]
+    hwire m2 $vbnc_y [expr {[finger_x $cell 0] - 0.3}] $east 0.36
+    set ncasc_rails $rails
+    set ncasc_cell $cell
+    set ncasc_vssa [expr {$y_ncasc + $y_ring}]
+
+    # p+ guard ring round the pair, on vssa
+    # It sits between the pair's n-well and sc1 on the west.  Its sides run
+    # down to the NMOS cascodes' vssa rail, and the signals cross it on m2.
+    set x_guard [expr {[dict get $pair_fet ring_x] + 1.25}]
+    set guard_top [expr {($y_pair + [dict get $pair_fet ring_top] + $y_tail \
+        - [dict get $tail_fet ring_bottom]) / 2.0}]
+    set guard_bottom [expr {$y_pair - [dict get $pair_fet ring_bottom] - 1.15}]
+    foreach x [list -$x_guard $x_guard] {
+        ptap_strip [expr {$x - 0.085}] [expr {$ncasc_vssa - 0.15}] \
+            [expr {$x + 0.085}] [expr {$guard_top + 0.085}]
+        via1_column $x $ncasc_vssa 0.26
+    }
+    foreach y [list $guard_bottom $guard_top] {
+        ptap_strip [expr {-$x_guard - 0.085}] [expr {$y - 0.085}] \
+            [expr {$x_guard + 0.085}] [expr {$y + 0.085}]
+    }
+    hwire m2 $ncasc_vssa [expr {-$x_guard - 0.3}] [expr {$strap + 0.55}] 0.36
+    via2 $strap $ncasc_vssa
+
+    # Folding sinks XM6/XM7 over the sink rows
     # Their gates carry the switched-capacitor CMFB node, which is kept small:
     # gate contacts on top only, sources down to the bottom of the ring rather
-    # than on an m2 rail over the gates, and narrow drain rails.
+    # than on an m2 rail over the gates, and narrow drain rails low in the
+    # row.  foldn takes the upper drain rail in every other row.
     set cmfb_ys {}
-    set sources {0 1 3 5 7 9 11 13 14}
-    foreach {name y first} [list sinks_a $y_sinks_a 0 sinks_b $y_sinks_b 1] {
-        set fet [place_fet $name $nfet 0 $y {w 3.5 l 6 nf 14 botc 0 viagb 100 viagl 0 viagr 0}]
+    set fold_ys {foldn {} foldp {}}
+    set w [device_size sink w]
+    set k 0
+    foreach {y units} $ota1_sink_rows {
+        set sink_nf [expr {2 * [llength $units] + 2}]
+        set fet [lindex [place_row $nfet $y [list sinks_$k \
+            [fingers sink $sink_nf botc 0 viagb 100 viagl 0 viagr 0]]] 0]
         set nets {vssa}
-        for {set u 0} {$u < 6} {incr u} {
-            set side [expr {[lindex $abba [expr {$u % 4}]] ^ $first}]
-            lappend nets vssa [expr {$side ? "foldn" : "foldp"}]
+        foreach unit $units {
+            lappend nets vssa fold$unit
         }
         lappend nets vssa vssa
-        tap_stripes $fet $nets {foldn {-0.25 0.5} foldp {-1.15 0.5}}
+        set upper [expr {$k % 2 ? "foldp" : "foldn"}]
+        set lower [expr {$k % 2 ? "foldn" : "foldp"}]
+        set rails [list $upper [list [expr {-$w / 2.0 + 1.5}] 0.5] \
+                       $lower [list [expr {-$w / 2.0 + 0.6}] 0.5]]
+        tap_stripes $fet $nets $rails
+        set sources [lsearch -all -exact $nets vssa]
         stripes_to_ring $fet $sources
         tie_dummy $fet left top
         tie_dummy $fet right top
         set bottom [expr {$y - [dict get $fet ring_bottom]}]
-        foreach k $sources {
-            via1_column [stripe_x $fet $k] $bottom 0.26
+        foreach s $sources {
+            via1_column [stripe_x $fet $s] $bottom 0.26
         }
         hwire m2 $bottom [expr {[stripe_x $fet 0] - 0.2}] [expr {$strap + 0.55}] 0.36
         via2 $strap $bottom
-        hwire m2 [expr {$y - 0.25}] [stripe_x $fet 2] [stripe_x $fet 12] 0.5
-        hwire m2 [expr {$y - 1.15}] [stripe_x $fet 2] [stripe_x $fet 12] 0.5
-        lappend cmfb_ys [gate_bar $fet 1 12 1]
+        foreach net {foldn foldp} {
+            rail_wire $fet $rails $net [stripe_x $fet 2] [stripe_x $fet [expr {$sink_nf - 2}]]
+            dict lappend fold_ys $net [rail_y $fet $rails $net]
+        }
+        lappend cmfb_ys [gate_bar $fet 1 [expr {$sink_nf - 2}] 1]
+        incr k
     }
     set cmfb_x [expr {[finger_x $fet 1] - 1.0}]
     hwire m2 [lindex $cmfb_ys 0] $west [finger_x $fet 1] 0.36
-    hwire m2 [lindex $cmfb_ys 1] $cmfb_x [finger_x $fet 1] 0.36
+    foreach y [lrange $cmfb_ys 1 end] {
+        hwire m2 $y $cmfb_x [finger_x $fet 1] 0.36
+    }
 
     # ib1 and mirror
-    riser -20 [list $ib1_top [expr {$y_pcasc - 1.125}] $ib1_y]
-    riser -18 [list [expr {$y_sources - 2.85}] [expr {$y_pcasc + 1.125}]]
+    riser $riser_x [list $ib1_top $ib1_low $ib1_y]
+    riser -$riser_x [list [rail_y $reference $source_rails mirror] $mirror_low]
 
     # sourcen and sourcep
-    riser -2 [list [expr {$y_sources + 0.95}] [expr {$y_pcasc + 1.125}]]
-    riser 2 [list [expr {$y_sources - 0.95}] [expr {$y_pcasc - 1.125}]]
+    twin_risers 2 [list [rail_y $west_cell $source_rails sourcen] [rail_y $pcasc_cell $pcasc_rails sourcen]] \
+        [list [rail_y $west_cell $source_rails sourcep] [rail_y $pcasc_cell $pcasc_rails sourcep]]
 
     # outn and outp
-    riser -7 [list [expr {$y_pcasc + 0.375}] [expr {$y_ncasc + 0.5}]]
-    riser 7 [list [expr {$y_pcasc - 0.375}] [expr {$y_ncasc - 0.5}]]
+    twin_risers 7 [list [rail_y $pcasc_cell $pcasc_rails outn] [rail_y $ncasc_cell $ncasc_rails outn]] \
+        [list [rail_y $pcasc_cell $pcasc_rails outp] [rail_y $ncasc_cell $ncasc_rails outp]]
 
     # tail
-    riser 0 [list [expr {$y_tail - 2.0}] $y_pair]
+    riser 0 [list [rail_y $tail_fet $tail_rails tail] [rail_y $pair_fet $pair_rails tail]]
 
     # foldn and foldp
-    riser -12 [list [expr {$y_pair + 2.5}] [expr {$y_ncasc + 1.5}] \
-        [expr {$y_sinks_a - 0.25}] [expr {$y_sinks_b - 0.25}]]
-    riser 12 [list [expr {$y_pair - 2.5}] [expr {$y_ncasc - 1.5}] \
-        [expr {$y_sinks_a - 1.15}] [expr {$y_sinks_b - 1.15}]]
+    twin_risers 12 \
+        [list [rail_y $pair_fet $pair_rails foldn] [rail_y $ncasc_cell $ncasc_rails foldn] \
+            {*}[dict get $fold_ys foldn]] \
+        [list [rail_y $pair_fet $pair_rails foldp] [rail_y $ncasc_cell $ncasc_rails foldp] \
+            {*}[dict get $fold_ys foldp]]
 
     # cmfb
     riser $cmfb_x $cmfb_ys
 
     # Supply rails and east straps
-    vwire m3 $strap [expr {$y_tail + 1.2}] $vdda_bottom 1.5
-    vwire m3 $strap $vssa_top [expr {$y_ncasc - 1.9}] 1.5
+    set vssa_top [dict get $rows vssa_top]
+    set vdda_bottom [dict get $rows vdda_bottom]
+    vwire m3 $strap [expr {$y_tail + [lindex [dict get $tail_rails vdda] 0] - 0.8}] $vdda_bottom 1.5
+    vwire m3 $strap $vssa_top [expr {$ncasc_vssa + 0.3}] 1.5
     rect m3 $west $vdda_bottom $east [expr {$vdda_bottom + 2.0}]
     rect m3 $west 0 $east $vssa_top
 
@@ -379,8 +668,8 @@ proc draw_ota1 {} {
     set edge [expr {$west + 0.25}]
     pin inp m2 $edge $inp_y
     pin inn m2 $edge $inn_y
-    pin outp m2 $edge [expr {$y_ncasc - 0.5}]
-    pin outn m2 $edge [expr {$y_ncasc + 0.5}]
+    pin outp m2 $edge [expr {$y_ncasc + [lindex [dict get $ncasc_rails outp] 0]}]
+    pin outn m2 $edge [expr {$y_ncasc + [lindex [dict get $ncasc_rails outn] 0]}]
     pin cmfb m2 $edge [lindex $cmfb_ys 0]
     set edge [expr {$east - 0.25}]
     pin ib1 m2 $edge $ib1_y
@@ -392,4 +681,3 @@ proc draw_ota1 {} {
     select clear
     box 0 0 0 0
 }
-

@@ -305,6 +305,15 @@ proc tie_end_dummy {fet end y_via y_rail} {
         [expr {[stripe_x $fet 1] + 0.13}] [expr {$y + $y_via + 0.2}]
 }
 
+# Outer ring sides of a row of cells down in m1 to a rail at y
+proc ring_sides_to_rail {row y} {
+    foreach fet [list [lindex $row 0] [lindex $row end]] sign {-1 1} {
+        set x [expr {[dict get $fet x] + $sign * [dict get $fet ring_x]}]
+        vwire m1 $x [expr {$y - 0.16}] [expr {[dict get $fet y] - [dict get $fet pad]}] 0.23
+        via1_column $x $y 0.26
+    }
+}
+
 # Substrate tap strip with li and m1 over it
 proc ptap_strip {x1 y1 x2 y2} {
     box [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
@@ -358,24 +367,34 @@ proc draw_ota1 {} {
         reference [fingers XM1 $ref_nf] \
         sources_e [fingers source [expr {2 * [llength $east_units] + 1}]]]] \
         west_cell reference east_cell
-    set rails [rails {vdda sourcen sourcep mirror} [device_size source w]]
+    # vdda takes the middle rails and the drains the outer ones, so that with
+    # ib1 bars over and under the row sourcen and sourcep see alike.  Over
+    # XM1 the lower middle rail is mirror.
+    set rails [rails {sourcen vdda mirror sourcep} [device_size source w]]
+    set vdda_low [list vdda [dict get $rails mirror]]
     set nets {vdda vdda}
     foreach unit $west_units {
         lappend nets source$unit vdda
     }
-    tap_stripes $west_cell $nets $rails
+    set west_nets $nets
     set nets {vdda}
     foreach unit $east_units {
         lappend nets source$unit vdda
     }
     lappend nets vdda
-    tap_stripes $east_cell $nets $rails
+    foreach cell [list $west_cell $east_cell] nets [list $west_nets $nets] {
+        tap_stripes $cell $nets $rails
+        tap_stripes $cell $nets $vdda_low
+        rail_wire $cell $vdda_low vdda [expr {[stripe_x $cell 0] - 0.2}] \
+            [expr {[stripe_x $cell [dict get $cell nf]] + 0.2}]
+    }
     tap_stripes $reference [alternate mirror vdda $ref_nf] $rails
     tie_dummy $west_cell left
     tie_dummy $east_cell right
     set y_vdda [lindex [dict get $rails vdda] 0]
     tap_ring $west_cell $y_vdda left
     tap_ring $east_cell $y_vdda right
+    set west_nf [dict get $west_cell nf]
     set east_nf [dict get $east_cell nf]
     set ring_west [expr {[dict get $west_cell x] - [dict get $west_cell ring_x]}]
     rail_wire $west_cell $rails vdda [expr {$ring_west - 0.3}] [expr {$strap + 0.55}]
@@ -385,10 +404,12 @@ proc draw_ota1 {} {
     }
     rail_wire $reference $rails mirror [expr {[stripe_x $reference 0] - 0.3}] \
         [expr {[stripe_x $reference $ref_nf] + 0.3}]
-    set ib1_top [gate_bar $west_cell 1 [expr {[dict get $west_cell nf] - 1}]]
-    gate_bar $reference 0 [expr {$ref_nf - 1}]
-    gate_bar $east_cell 0 [expr {$east_nf - 2}]
-    hwire m2 $ib1_top [finger_x $west_cell 1] [finger_x $east_cell [expr {$east_nf - 2}]] 0.36
+    foreach side {bottom top} {
+        set ib1_top [gate_bar $west_cell 1 [expr {$west_nf - 1}] {} $side]
+        gate_bar $reference 0 [expr {$ref_nf - 1}] {} $side
+        gate_bar $east_cell 0 [expr {$east_nf - 2}] {} $side
+        hwire m2 $ib1_top [finger_x $west_cell 1] [finger_x $east_cell [expr {$east_nf - 2}]] 0.36
+    }
     via2 $strap [expr {$y_sources + $y_vdda}]
     set source_rails $rails
 
@@ -419,29 +440,36 @@ proc draw_ota1 {} {
     foreach fet $ladder side $order {
         tap_stripes $fet [alternate source$side out$side $cell_nf] $rails
         gate_bar $fet 0 [expr {$cell_nf - 1}]
+        set vbpc_low [gate_bar $fet 0 [expr {$cell_nf - 1}] {} bottom]
     }
     set cell [lindex $ladder 0]
-    set y_ring [expr {-[dict get $cell pad]}]
-    set y_low [lindex [dict get $rails sourcep] 0]
-    tie_end_dummy [lindex $row 0] left $y_low $y_ring
-    tie_end_dummy [lindex $row end] right $y_low $y_ring
-    tap_ring [lindex $row 0] $y_ring left
-    tap_ring [lindex $row end] $y_ring right
+    set last [lindex $ladder end]
     set rail_x1 [expr {[stripe_x $cell 0] - 0.2}]
-    set rail_x2 [expr {[stripe_x [lindex $ladder end] $cell_nf] + 0.2}]
+    set rail_x2 [expr {[stripe_x $last $cell_nf] + 0.2}]
     foreach net {sourcen outn outp sourcep} {
         rail_wire $cell $rails $net $rail_x1 $rail_x2
     }
-    set pcasc_rails $rails
-    set pcasc_cell $cell
     set vbpc_y [gate_bar $bias 0 [expr {[dict get $bias nf] - 1}]]
     hwire m2 $vbpc_y [expr {[finger_x $cell 0] - 0.3}] $east 0.36
-    set dummy_left [expr {[dict get [lindex $row 0] x] - [dict get [lindex $row 0] ring_x]}]
-    hwire m2 [expr {$y_pcasc + $y_ring}] [expr {$dummy_left - 0.3}] [expr {$strap + 0.55}] 0.36
-    via2 $strap [expr {$y_pcasc + $y_ring}]
+    hwire m2 $vbpc_low [expr {[finger_x $cell 0] - 0.3}] \
+        [expr {[finger_x $last [expr {$cell_nf - 1}]] + 0.3}] 0.36
+    set pcasc_rails $rails
+    set pcasc_cell $cell
+
+    # vdda, mirror and ib1 rails under the ring
+    # As on the NMOS cascodes, bias bars over and under the row and the supply
+    # rail below the ring give sourcen and sourcep the same neighbours.
     set below [expr {$y_pcasc - [dict get $cell ring_bottom]}]
-    set mirror_low [expr {$below - 0.7}]
-    set ib1_low [expr {$below - 1.4}]
+    set vdda_low [expr {$below - 0.55}]
+    set mirror_low [expr {$below - 1.2}]
+    set ib1_low [expr {$below - 1.85}]
+    set y_low [lindex [dict get $rails sourcep] 0]
+    tie_end_dummy [lindex $row 0] left $y_low [expr {$vdda_low - $y_pcasc}]
+    tie_end_dummy [lindex $row end] right $y_low [expr {$vdda_low - $y_pcasc}]
+    ring_sides_to_rail $row $vdda_low
+    set dummy_left [expr {[dict get [lindex $row 0] x] - [dict get [lindex $row 0] ring_x]}]
+    hwire m2 $vdda_low [expr {$dummy_left - 0.3}] [expr {$strap + 0.55}] 0.36
+    via2 $strap $vdda_low
     set k 0
     foreach net [alternate mirror ib1 [dict get $bias nf]] {
         set x [stripe_x $bias $k]
@@ -546,11 +574,7 @@ proc draw_ota1 {} {
     set y_low [lindex [dict get $rails foldp] 0]
     tie_end_dummy [lindex $row 0] left $y_low $y_ring
     tie_end_dummy [lindex $row end] right $y_low $y_ring
-    foreach fet [list [lindex $row 0] [lindex $row end]] sign {-1 1} {
-        set x [expr {[dict get $fet x] + $sign * [dict get $fet ring_x]}]
-        vwire m1 $x [expr {$y_ncasc + $y_ring - 0.16}] [expr {$y_ncasc - [dict get $fet pad]}] 0.23
-        via1_column $x [expr {$y_ncasc + $y_ring}] 0.26
-    }
+    ring_sides_to_rail $row [expr {$y_ncasc + $y_ring}]
     set rail_x1 [expr {[stripe_x $cell 0] - 0.2}]
     set rail_x2 [expr {[stripe_x [lindex $ladder end] $cell_nf] + 0.2}]
     foreach net {foldn foldp} {

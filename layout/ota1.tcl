@@ -336,7 +336,14 @@ proc draw_ota1 {} {
     set east 66.5
     set strap 65.25
 
-    # Orders against the finger counts
+    # Sizes and orders against each other
+    foreach device {XM1 XM3} {
+        foreach key {w l} {
+            if {[device_size $device $key] != [device_size source $key]} {
+                error "$device must have the top sources' $key"
+            }
+        }
+    }
     set order [dict get $ota1_order source]
     if {[count $order n] != [device_size source nf] / 2 || [count $order p] != [count $order n]} {
         error "source order does not give [device_size source nf] fingers a side"
@@ -344,6 +351,9 @@ proc draw_ota1 {} {
     set order [dict get $ota1_order cascode]
     if {[count $order n] != [count $order p]} {
         error "cascode order is unbalanced"
+    }
+    if {[llength $ota1_sink_rows] % 4} {
+        error "sink rows must come in pairs"
     }
     set units {}
     foreach {y row} $ota1_sink_rows {
@@ -363,15 +373,16 @@ proc draw_ota1 {} {
     set east_units [lrange $order $half end]
     set ref_nf [device_size XM1 nf]
     lassign [place_row $pfet $y_sources [list \
-        sources_w [fingers source [expr {2 * $half + 1}]] \
+        sources_w [fingers source [expr {2 * [llength $west_units] + 1}]] \
         reference [fingers XM1 $ref_nf] \
         sources_e [fingers source [expr {2 * [llength $east_units] + 1}]]]] \
         west_cell reference east_cell
+
     # vdda takes the middle rails and the drains the outer ones, so that with
     # ib1 bars over and under the row sourcen and sourcep see alike.  Over
     # XM1 the lower middle rail is mirror.
     set rails [rails {sourcen vdda mirror sourcep} [device_size source w]]
-    set vdda_low [list vdda [dict get $rails mirror]]
+    set lower_vdda [list vdda [dict get $rails mirror]]
     set nets {vdda vdda}
     foreach unit $west_units {
         lappend nets source$unit vdda
@@ -384,8 +395,8 @@ proc draw_ota1 {} {
     lappend nets vdda
     foreach cell [list $west_cell $east_cell] nets [list $west_nets $nets] {
         tap_stripes $cell $nets $rails
-        tap_stripes $cell $nets $vdda_low
-        rail_wire $cell $vdda_low vdda [expr {[stripe_x $cell 0] - 0.2}] \
+        tap_stripes $cell $nets $lower_vdda
+        rail_wire $cell $lower_vdda vdda [expr {[stripe_x $cell 0] - 0.2}] \
             [expr {[stripe_x $cell [dict get $cell nf]] + 0.2}]
     }
     tap_stripes $reference [alternate mirror vdda $ref_nf] $rails
@@ -560,12 +571,13 @@ proc draw_ota1 {} {
     set rails [rails {foldn outn outp foldp} [device_size ncascode w]]
     foreach fet $ladder side $order {
         tap_stripes $fet [alternate fold$side out$side $cell_nf] $rails
-        gate_bar $fet 0 [expr {$cell_nf - 1}]
+        set vbnc_y [gate_bar $fet 0 [expr {$cell_nf - 1}]]
         set vbnc_low [gate_bar $fet 0 [expr {$cell_nf - 1}] {} bottom]
     }
     set cell [lindex $ladder 0]
     set last [lindex $ladder end]
-    hwire m2 $vbnc_low [expr {[finger_x $cell 0] - 0.3}] [expr {[finger_x $last [expr {$cell_nf - 1}]] + 0.3}] 0.36
+    hwire m2 $vbnc_low [expr {[finger_x $cell 0] - 0.3}] \
+        [expr {[finger_x $last [expr {$cell_nf - 1}]] + 0.3}] 0.36
 
     # vssa rail under the ring
     # vbnc has a bar under the row as well as over it, and the vssa rail sits
@@ -576,7 +588,7 @@ proc draw_ota1 {} {
     tie_end_dummy [lindex $row end] right $y_low $y_ring
     ring_sides_to_rail $row [expr {$y_ncasc + $y_ring}]
     set rail_x1 [expr {[stripe_x $cell 0] - 0.2}]
-    set rail_x2 [expr {[stripe_x [lindex $ladder end] $cell_nf] + 0.2}]
+    set rail_x2 [expr {[stripe_x $last $cell_nf] + 0.2}]
     foreach net {foldn foldp} {
         rail_wire $cell $rails $net $rail_x1 $rail_x2
     }
@@ -584,7 +596,6 @@ proc draw_ota1 {} {
     foreach net {outn outp} {
         rail_wire $cell $rails $net $west 64.0
     }
-    set vbnc_y [expr {$y_ncasc + [dict get $cell pad] + 0.045}]
     hwire m2 $vbnc_y [expr {[finger_x $cell 0] - 0.3}] $east 0.36
     set ncasc_rails $rails
     set ncasc_cell $cell

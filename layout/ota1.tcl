@@ -18,8 +18,10 @@ set ota1_size {
 # Unit orders, n for the foldn side (XM4, XM6, XM8, XM10, XM12)
 # Pair and top-source units are two fingers, and the pair's order repeats
 # along its row.  The first half of the top sources lies west of XM1 and the
-# second half east of it.  Each cascode letter is a cell of its own, and XM2
-# sits at the middle of the PMOS cascodes.
+# second half east of it.  Their order has a common centroid and puts one n
+# and one p unit at the ends of both halves, because the ends next to XM1
+# have no dummy.  Each cascode letter is a cell of its own, and XM2 sits at
+# the middle of the PMOS cascodes.
 set ota1_order {
     pair    {n p p n}
     source  {n p p n p n p n n p n p}
@@ -158,7 +160,9 @@ proc gate_bar {fet first last {vias {}} {side top}} {
     set half [dict get $fet pad_half]
     set x1 [expr {[finger_x $fet $first] - $half}]
     set x2 [expr {[finger_x $fet $last] + $half}]
-    rect m1 $x1 [expr {$y - $sign * 0.115}] $x2 [expr {$y + $sign * 0.205}]
+    set inner [expr {$y - $sign * 0.115}]
+    set outer [expr {$y + $sign * 0.205}]
+    rect m1 $x1 [expr {min($inner, $outer)}] $x2 [expr {max($inner, $outer)}]
     set y [expr {$y + $sign * 0.045}]
     if {$vias eq {}} {
         for {set j $first} {$j <= $last} {incr j} {

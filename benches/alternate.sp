@@ -26,13 +26,14 @@ run
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 
-* rst must stay low from each release to the end of that conversion
+* rst must stay low from each release to the end of that conversion; the sequencer raises it
+* again after each last clock, at 279 and 537 us
 meas tran t_release1 when v(xcore.rst)=$&half fall=1
 meas tran t_release2 when v(xcore.rst)=$&half fall=2
 let t_watch1 = t_release1 + 10n
 let t_watch2 = t_release2 + 10n
-meas tran rst_peak1 max v(xcore.rst) from=$&t_watch1 to=278u
-meas tran rst_peak2 max v(xcore.rst) from=$&t_watch2 to=537.5u
+meas tran rst_peak1 max v(xcore.rst) from=$&t_watch1 to=279u
+meas tran rst_peak2 max v(xcore.rst) from=$&t_watch2 to=537u
 let rst_peak_pct = 100*rst_peak1/vsup
 if rst_peak2 > rst_peak1
   let rst_peak_pct = 100*rst_peak2/vsup

@@ -40,9 +40,10 @@ let v2_start_mv = 1000*v2_start
 echo "v1_start_mv = $&v1_start_mv"
 echo "v2_start_mv = $&v2_start_mv"
 
-* rst must stay low from its release to the end of the conversion
+* rst must stay low from its release to the end of the conversion; the sequencer raises it
+* again after the last clock, at 279 us
 let t_watch = t_release + 10n
-meas tran rst_peak max v(xcore.rst) from=$&t_watch to=279.5u
+meas tran rst_peak max v(xcore.rst) from=$&t_watch to=279u
 let rst_peak_pct = 100*rst_peak/vsup
 echo "rst_peak_pct = $&rst_peak_pct"
 let time_points = length(time)

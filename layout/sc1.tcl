@@ -1,5 +1,52 @@
 # sc1 layout: Cs1/Ci1 array, switches and SC-CMFB of the first integrator
 
+# Array. Units are square MIMs (15.8 um is 0.5 pF) in a 4 x 4 core inside a
+# ring of dummies. Core rows bottom up, I/S for Ci1/Cs1 and p/n for the
+# side; the core must read the same mirrored left to right with p and n
+# swapped. reach sends each core unit's bottom plate to the channel above
+# (up) or below (down) it, and chy places each channel's tracks above the
+# channel floor.
+set sc1_unit 15.8
+set sc1_core {
+    {Ip In Ip In}
+    {In Sp Sn Ip}
+    {Ip Sn Sp In}
+    {In Ip In Ip}
+}
+set sc1_reach {
+    {down down down down}
+    {down up up down}
+    {up down down up}
+    {up up up up}
+}
+set sc1_chy {2.bp 1.65 2.bn 2.55 0.outp 1.6 0.outn 3.3 1.outp 1.6 1.outn 3.3
+    3.outp 0.85 3.outn 2.6 4.outp 0.85 4.outn 2.6}
+
+# CMFB capacitor sides, um
+set sc1_cc 10
+set sc1_cr 7.1
+
+# Switch w and l, um
+set sc1_switch {
+    top    {2 0.15}
+    zero   {1 0.15}
+    shortn {2 0.15}
+    shortp {4 0.35}
+    cmfbn  {1 0.15}
+    cmfbp  {2 0.35}
+    inputn {8 0.15}
+    inputp {16 0.35}
+    refn   {4 0.15}
+    refp   {8 0.35}
+}
+
+# ota1 sits east of sc1 and abuts it, its outline this far above sc1's
+# origin. The west-edge pins of ota1 (m2) and its supply rails (m3), in
+# ota1's own y.
+set sc1_ota_dy -5.5
+set sc1_ota_pins {vgn 36.35 vgp 23.49 outn 19.30 outp 18.30 cmfb 14.05}
+set sc1_ota_rails {vssa {0 2.0} vdda {68.73 70.73}}
+
 # Switch bank: gate channel, nfet row, source/drain channel, pfet row, gate
 # channel, bottom up. Each net has a met3 track in its channel, reached by
 # met2 stubs, and nets in more than one channel are joined by met4 risers
@@ -168,16 +215,47 @@ proc mim_geo {x y w l} {
         strip_x [expr {$x + $hb - 0.26}] \
         strip_y0 [expr {$y - $l / 2.0 - 0.14}]]
 }
+
+# Flip a placed cell left to right about its own centre
+proc flip {name} {
+    select cell $name
+    sideways
+    select clear
+}
+
+# A rectangle given as x offsets from xc, mirrored when s is -1
+proc mrect {layer xc s dx0 y0 dx1 y1} {
+    set xa [expr {$xc + $s * $dx0}]
+    set xb [expr {$xc + $s * $dx1}]
+    rect $layer [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
+}
+
+# One switch of the given role: {name model w l drain gate source}
+proc device {role name model dnet gnet snet} {
+    global sc1_switch
+    lassign [dict get $sc1_switch $role] w l
+    return [list $name $model $w $l $dnet $gnet $snet]
+}
+
 proc draw_sc1 {} {
+    global sc1_unit sc1_core sc1_reach sc1_chy sc1_cc sc1_cr
+    global sc1_ota_dy sc1_ota_pins sc1_ota_rails
     load sc1
     drc off
+
+    # the core must be its own mirror with p and n swapped
+    set swap {Ip In In Ip Sp Sn Sn Sp}
+    foreach row $sc1_core {
+        set mirror [lmap kind [lreverse $row] {dict get $swap $kind}]
+        if {$mirror ne $row} {error "sc1 core row {$row} is not mirrored p to n"}
+    }
 
     # supply straps on the west edge
     set xvss 1.5
     set xvdd 3.5
     set x0 6.0
 
-    # top-plate, reset and CMFB switches under the middle of the array,
+    # Top-plate, reset and CMFB switches under the middle of the array,
     # p and n halves mirrored. The output reset switch is drawn as two
     # halves, which keeps both rows low.
     set nfet sky130_fd_pr__nfet_01v8
@@ -185,32 +263,32 @@ proc draw_sc1 {} {
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
     set south_n [list \
-        [list XMc5n $nlvt 1 0.15 vcm p2 crpl] \
-        [list XMc1n $nlvt 1 0.15 outp p1 crpl] \
-        [list XMc3n $nlvt 1 0.15 cmfb p1 crpr] \
-        [list XMc7n $nlvt 1 0.15 vbcm p2 crpr] \
-        [list XMzp  $nfet 1 0.15 vgp rst vcmi] \
-        [list XMsp  $nfet 2 0.15 vgp p2 tp] \
-        [list XMon1 $nlvt 2 0.15 outp rst outn] \
-        [list XMts  $nfet 2 0.15 tp p1 tn] \
-        [list XMon2 $nlvt 2 0.15 outn rst outp] \
-        [list XMsn  $nfet 2 0.15 tn p2 vgn] \
-        [list XMzn  $nfet 1 0.15 vcmi rst vgn] \
-        [list XMc8n $nlvt 1 0.15 crnr p2 vbcm] \
-        [list XMc4n $nlvt 1 0.15 crnr p1 cmfb] \
-        [list XMc2n $nlvt 1 0.15 crnl p1 outn] \
-        [list XMc6n $nlvt 1 0.15 crnl p2 vcm]]
+        [device cmfbn XMc5n $nlvt vcm p2 crpl] \
+        [device cmfbn XMc1n $nlvt outp p1 crpl] \
+        [device cmfbn XMc3n $nlvt cmfb p1 crpr] \
+        [device cmfbn XMc7n $nlvt vbcm p2 crpr] \
+        [device zero XMzp $nfet vgp rst vcmi] \
+        [device top XMsp $nfet vgp p2 tp] \
+        [device shortn XMon1 $nlvt outp rst outn] \
+        [device top XMts $nfet tp p1 tn] \
+        [device shortn XMon2 $nlvt outn rst outp] \
+        [device top XMsn $nfet tn p2 vgn] \
+        [device zero XMzn $nfet vcmi rst vgn] \
+        [device cmfbn XMc8n $nlvt crnr p2 vbcm] \
+        [device cmfbn XMc4n $nlvt crnr p1 cmfb] \
+        [device cmfbn XMc2n $nlvt crnl p1 outn] \
+        [device cmfbn XMc6n $nlvt crnl p2 vcm]]
     set south_p [list \
-        [list XMc5p $plvt 2 0.35 vcm p2b crpl] \
-        [list XMc1p $plvt 2 0.35 outp p1b crpl] \
-        [list XMc3p $plvt 2 0.35 cmfb p1b crpr] \
-        [list XMc7p $plvt 2 0.35 vbcm p2b crpr] \
-        [list XMop1 $plvt 4 0.35 outp rstb outn] \
-        [list XMop2 $plvt 4 0.35 outn rstb outp] \
-        [list XMc8p $plvt 2 0.35 crnr p2b vbcm] \
-        [list XMc4p $plvt 2 0.35 crnr p1b cmfb] \
-        [list XMc2p $plvt 2 0.35 crnl p1b outn] \
-        [list XMc6p $plvt 2 0.35 crnl p2b vcm]]
+        [device cmfbp XMc5p $plvt vcm p2b crpl] \
+        [device cmfbp XMc1p $plvt outp p1b crpl] \
+        [device cmfbp XMc3p $plvt cmfb p1b crpr] \
+        [device cmfbp XMc7p $plvt vbcm p2b crpr] \
+        [device shortp XMop1 $plvt outp rstb outn] \
+        [device shortp XMop2 $plvt outn rstb outp] \
+        [device cmfbp XMc8p $plvt crnr p2b vbcm] \
+        [device cmfbp XMc4p $plvt crnr p1b cmfb] \
+        [device cmfbp XMc2p $plvt crnl p1b outn] \
+        [device cmfbp XMc6p $plvt crnl p2b vcm]]
     # p and n nets see matching neighbours (vcm and vbcm are quiet)
     set south_sd {crpr crpl outp cmfb outn crnl crnr vcm vgp tp vcmi tn vgn vbcm}
     set south_a {p1 p2 rst}
@@ -219,19 +297,19 @@ proc draw_sc1 {} {
     # reference and input transmission gates west of the array, with the
     # two reference selectors in a bank of their own above them
     set tg_n [list \
-        [list XMinp $nlvt 8 0.15 vinp p1d bp] \
-        [list XMrpn1 $nlvt 4 0.15 refp selhi bp] \
-        [list XMrpn2 $nlvt 4 0.15 refn sello bp] \
-        [list XMrnn2 $nlvt 4 0.15 bn sello refp] \
-        [list XMrnn1 $nlvt 4 0.15 bn selhi refn] \
-        [list XMinn $nlvt 8 0.15 bn p1d vinn]]
+        [device inputn XMinp $nlvt vinp p1d bp] \
+        [device refn XMrpn1 $nlvt refp selhi bp] \
+        [device refn XMrpn2 $nlvt refn sello bp] \
+        [device refn XMrnn2 $nlvt bn sello refp] \
+        [device refn XMrnn1 $nlvt bn selhi refn] \
+        [device inputn XMinn $nlvt bn p1d vinn]]
     set tg_p [list \
-        [list XMipp $plvt 16 0.35 vinp p1db bp] \
-        [list XMrpp1 $plvt 8 0.35 refp nah1 bp] \
-        [list XMrpp2 $plvt 8 0.35 refn nal1 bp] \
-        [list XMrnp2 $plvt 8 0.35 bn nal1 refp] \
-        [list XMrnp1 $plvt 8 0.35 bn nah1 refn] \
-        [list XMipn $plvt 16 0.35 bn p1db vinn]]
+        [device inputp XMipp $plvt vinp p1db bp] \
+        [device refp XMrpp1 $plvt refp nah1 bp] \
+        [device refp XMrpp2 $plvt refn nal1 bp] \
+        [device refp XMrnp2 $plvt bn nal1 refp] \
+        [device refp XMrnp1 $plvt bn nah1 refn] \
+        [device inputp XMipn $plvt bn p1db vinn]]
     set tg_sd {vinp bp refp refn bn vinn}
     set sel_n [list \
         [list XMah5 $nfet 1 0.15 sah1 d vssa] \
@@ -254,20 +332,23 @@ proc draw_sc1 {} {
     # 1.2 um bottom-plate spacing of the KLayout deck), rows further apart
     # for the bottom-plate channels. The array sits just above the switch
     # bank under it.
-    set xpitch 19.0
-    set ypitch 20.0
+    set half [expr {$sc1_unit / 2.0}]
+    set edge [expr {$half + 0.93}]
+    set xpitch [expr {$sc1_unit + 3.2}]
+    set ypitch [expr {$sc1_unit + 4.2}]
+    set ncore [llength $sc1_core]
+    set nside [expr {$ncore + 2}]
     set ysd_s [expr {2.0 + [bank_drop $south_n $south_a]}]
     set ytop_s [expr {$ysd_s + [bank_rise $south_sd $south_p $south_b]}]
-    set ay [expr {ceil(($ytop_s + 1.5 + 8.1) * 10) / 10.0}]
+    set ay [expr {ceil(($ytop_s + 1.7 + $half) * 10) / 10.0}]
 
-    # Bottom-plate tracks in the channels between array rows, as offsets
-    # from the row below. Channel 2 carries bp and bn west; the others carry
-    # outp and outn east. A met3 tab must end 1.34 um from the capacitor it
-    # passes, so channels fed from above (0, 1) sit high, channels fed from
-    # below (3, 4) sit low, and outp and outn stay as far apart as that allows.
-    set chy [dict create 2.bp 9.55 2.bn 10.45 \
-        0.outp 9.5 0.outn 11.2  1.outp 9.5 1.outn 11.2 \
-        3.outp 8.75 3.outn 10.5  4.outp 8.75 4.outn 10.5]
+    # Bottom-plate tracks in the channels between array rows. Channel 2
+    # carries bp and bn west; the others carry outp and outn east. A met3
+    # tab must end 1.34 um from the capacitor it passes, so channels fed
+    # from above (0, 1) sit high, channels fed from below (3, 4) sit low,
+    # and outp and outn stay as far apart as that allows.
+    set chy [dict create]
+    dict for {key offset} $sc1_chy {dict set chy $key [expr {$half + $offset}]}
     set ybp [expr {$ay + 2 * $ypitch + [dict get $chy 2.bp]}]
     set ybn [expr {$ay + 2 * $ypitch + [dict get $chy 2.bn]}]
 
@@ -301,89 +382,87 @@ proc draw_sc1 {} {
         dict lappend tg xs.sd.$net $xj
     }
 
-    # array west edge 2.5 um past the jogs (capm.11 from the track ends). The
+    # Array west edge 2.5 um past the jogs (capm.11 from the track ends). The
     # met5 output buses run over the east dummy column, clear of its met4.
-    set ax [expr {round(($xjbp + 2.5 + 8.83) * 10) / 10.0}]
-    set xe1 [expr {$ax + 5 * $xpitch - 4.0}]
+    # The east edge leaves room for a vdda rail beside the array.
+    set ax [expr {round(($xjbp + 2.5 + $edge) * 10) / 10.0}]
+    set xlast [expr {$ax + ($nside - 1) * $xpitch}]
+    set axis [expr {$ax + ($nside - 1) * $xpitch / 2.0}]
+    set xe1 [expr {$xlast - 4.0}]
     set xe2 [expr {$xe1 + 3.2}]
-    set xeast [expr {$ax + 5 * $xpitch + 9.3}]
+    set xeast [expr {$xlast + $edge + 2.8}]
 
-    set xsouth [expr {$ax + 2.5 * $xpitch - 2.3 * [llength $south_n] / 2.0}]
-    set south [bank $xsouth $ysd_s $south_n $south_p 2 $south_sd $south_a $south_b \
+    # switch bank centred on the array's axis, so the two halves mirror
+    set xsouth [expr {$axis - 1.0 - 2.3 * ([llength $south_n] - 1) / 2.0}]
+    set pshift [expr {([llength $south_n] - [llength $south_p] - 1) / 2}]
+    set south [bank $xsouth $ysd_s $south_n $south_p $pshift $south_sd $south_a $south_b \
         $xvss $xvdd]
 
-    # Cs1/Ci1 array: 4 x 4 core of 0.5 pF units in a ring of dummies.
-    # Rows bottom up; I/S = Ci1/Cs1, p/n = side. Each side's Cs1 and Ci1
-    # units are point-symmetric about the centre, and the n side is the
-    # p side mirrored about the vertical axis.
-    set core {
-        {Ip In Ip In}
-        {In Sp Sn Ip}
-        {Ip Sn Sp In}
-        {In Ip In Ip}
-    }
-    set plates {Ip {vgp outp} In {vgn outn} Sp {tp bp} Sn {tn bn}}
-    # A via4 must not sit on the capacitor contact, so the contact is kept to
-    # the east 5% of each unit and a met4 bar across the middle of every
-    # unit carries the via4 landings. Plain met4 over the plate extracts as
-    # top-to-bottom coupling that the capm layer in fact shields, so the bar
-    # is kept small and the same in every unit.
-    set unit 15.8
-    for {set i 0} {$i < 6} {incr i} {
-        for {set j 0} {$j < 6} {incr j} {
+    # Cs1/Ci1 array. The east half is the west half mirrored, units flipped
+    # too, so every top-plate track has its twin at the same distance from
+    # the axis. A via4 must not sit on the capacitor contact, so the
+    # contact is kept to the outer 5% of each unit and a met4 bar across the
+    # middle of every unit carries the via4 landings. Plain met4 over the
+    # plate extracts as top-to-bottom coupling that the capm layer in fact
+    # shields, so the bar is kept small and the same in every unit.
+    set last [expr {$nside - 1}]
+    for {set i 0} {$i < $nside} {incr i} {
+        set s [expr {2 * $i < $last ? 1 : -1}]
+        for {set j 0} {$j < $nside} {incr j} {
             set x [expr {$ax + $xpitch * $i}]
             set y [expr {$ay + $ypitch * $j}]
-            place XC${i}${j} sky130_fd_pr__cap_mim_m3_1 $x $y w $unit l $unit ccov -5
-            rect m4 [expr {$x - 7.1}] [expr {$y - 0.65}] [expr {$x + 6.4}] [expr {$y + 0.65}]
-            if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+            place XC${i}${j} sky130_fd_pr__cap_mim_m3_1 $x $y w $sc1_unit l $sc1_unit ccov -5
+            if {$s < 0} {flip XC${i}${j}}
+            mrect m4 $x $s [expr {-$half + 0.8}] [expr {$y - 0.65}] [expr {$half - 1.5}] [expr {$y + 0.65}]
+            if {$i == 0 || $i == $last || $j == 0 || $j == $last} {
                 # dummy: top plate shorted to the bottom-plate strip
-                rect m4 [expr {$x + 6.9}] [expr {$y - 7.0}] [expr {$x + 8.4}] [expr {$y + 7.0}]
+                mrect m4 $x $s [expr {$half - 1.0}] [expr {$y - $half + 0.9}] \
+                    [expr {$half + 0.5}] [expr {$y + $half - 0.9}]
             }
         }
     }
 
     # dummy ring bottom plates joined in met3, and tied to vssa
-    for {set k 0} {$k < 5} {incr k} {
-        foreach j {0 5} {
+    for {set k 0} {$k < $last} {incr k} {
+        foreach j [list 0 $last] {
             set x [expr {$ax + $xpitch * $k}]
             set y [expr {$ay + $ypitch * $j}]
-            rect m3 [expr {$x + 8.7}] [expr {$y - 3.0}] [expr {$x + $xpitch - 8.7}] [expr {$y + 3.0}]
+            rect m3 [expr {$x + $half + 0.8}] [expr {$y - 3.0}] \
+                [expr {$x + $xpitch - $half - 0.8}] [expr {$y + 3.0}]
         }
-        foreach i {0 5} {
+        foreach i [list 0 $last] {
             set x [expr {$ax + $xpitch * $i}]
             set y [expr {$ay + $ypitch * $k}]
-            rect m3 [expr {$x - 3.0}] [expr {$y + 8.0}] [expr {$x + 3.0}] [expr {$y + $ypitch - 8.0}]
+            rect m3 [expr {$x - 3.0}] [expr {$y + $half + 0.1}] \
+                [expr {$x + 3.0}] [expr {$y + $ypitch - $half - 0.1}]
         }
     }
-    hwire m3 [expr {$ay + $ypitch}] [expr {$xvss - 0.5}] [expr {$ax - 8.5}] 1.0
+    hwire m3 [expr {$ay + $ypitch}] [expr {$xvss - 0.5}] [expr {$ax - $half - 0.6}] 1.0
     via2 $xvss [expr {$ay + $ypitch}]
 
-    # bottom plates: met3 tabs into the channels, met4 tracks. Channel k
+    # Bottom plates: met3 tabs into the channels, met4 tracks. Channel k
     # lies above core row k-1 (rows counted from 0). Tabs from below sit
-    # 4 um left of the unit centre, tabs from above 2 um right, so they
+    # 4 um inward of the unit centre, tabs from above 2 um outward, so they
     # never overlap.
-    set reach {
-        {down down down down}
-        {down up up down}
-        {up down down up}
-        {up up up up}
-    }
     set xmin [dict create]
     set xmax [dict create]
-    for {set r 0} {$r < 4} {incr r} {
-        for {set c 0} {$c < 4} {incr c} {
-            set kind [lindex $core $r $c]
+    set plates {Ip {vgp outp} In {vgn outn} Sp {tp bp} Sn {tn bn}}
+    for {set r 0} {$r < $ncore} {incr r} {
+        for {set c 0} {$c < $ncore} {incr c} {
+            set s [expr {2 * $c < $ncore - 1 ? 1 : -1}]
+            set kind [lindex $sc1_core $r $c]
             set net [lindex [dict get $plates $kind] 1]
             set x [expr {$ax + $xpitch * ($c + 1)}]
             set y [expr {$ay + $ypitch * ($r + 1)}]
-            set ch [expr {[lindex $reach $r $c] eq "up" ? $r + 1 : $r}]
+            set up [expr {[lindex $sc1_reach $r $c] eq "up"}]
+            set ch [expr {$up ? $r + 1 : $r}]
             set yt [expr {$ay + $ypitch * $ch + [dict get $chy $ch.$net]}]
-            if {[lindex $reach $r $c] eq "up"} {
-                set xt [expr {$x - 4.0}]
-                vwire m3 $xt [expr {$y + 8.0}] [expr {$yt + 0.19}] 0.6
+            if {$up} {
+                set xt [expr {$x - 4.0 * $s}]
+                vwire m3 $xt [expr {$y + $half + 0.1}] [expr {$yt + 0.19}] 0.6
             } else {
-                set xt [expr {$x + 2.0}]
-                vwire m3 $xt [expr {$y - 8.0}] [expr {$yt - 0.19}] 0.6
+                set xt [expr {$x + 2.0 * $s}]
+                vwire m3 $xt [expr {$y - $half - 0.1}] [expr {$yt - 0.19}] 0.6
             }
             via3 $xt $yt
             set key $ch.$net
@@ -409,28 +488,41 @@ proc draw_sc1 {} {
     # output buses from the top channel down to the switch tracks
     set ysp [dict get $south sd.outp]
     set ysn [dict get $south sd.outn]
-    vwire m5 $xe1 [expr {$ysp - 0.8}] [expr {$ay + 4 * $ypitch + [dict get $chy 4.outp] + 0.35}] 1.6
-    vwire m5 $xe2 [expr {$ysn - 0.8}] [expr {$ay + 4 * $ypitch + [dict get $chy 4.outn] + 1.25}] 1.6
+    set ychan [expr {$ay + $ncore * $ypitch}]
+    vwire m5 $xe1 [expr {$ysp - 0.8}] [expr {$ychan + [dict get $chy $ncore.outp] + 0.35}] 1.6
+    vwire m5 $xe2 [expr {$ysn - 0.8}] [expr {$ychan + [dict get $chy $ncore.outn] + 1.25}] 1.6
     stack $xe1 $ysp 3 5
     stack $xe2 $ysn 3 5
     dict lappend south xs.sd.outp $xe1
     dict lappend south xs.sd.outn $xe2
 
-    # top plates: one met5 track per net over each column, via4 onto the
-    # plates, landing on the switch tracks below the array
-    for {set c 0} {$c < 4} {incr c} {
-        set x [expr {$ax + $xpitch * ($c + 1)}]
+    # Top plates: one met5 track per net over each column, via4 onto the
+    # plates, landing on the switch tracks below the array. West columns
+    # take their nets in the order met going up; east columns copy their
+    # mirror column with p and n swapped.
+    set order [dict create]
+    for {set c 0} {$c < $ncore} {incr c} {
         set nets {}
-        for {set r 0} {$r < 4} {incr r} {
-            set net [lindex [dict get $plates [lindex $core $r $c]] 0]
-            if {$net ni $nets} {lappend nets $net}
+        if {2 * $c < $ncore - 1} {
+            for {set r 0} {$r < $ncore} {incr r} {
+                set net [lindex [dict get $plates [lindex $sc1_core $r $c]] 0]
+                if {$net ni $nets} {lappend nets $net}
+            }
+        } else {
+            set nets [lmap net [dict get $order [expr {$ncore - 1 - $c}]] \
+                {string map {p n n p} $net}]
         }
+        dict set order $c $nets
+    }
+    for {set c 0} {$c < $ncore} {incr c} {
+        set s [expr {2 * $c < $ncore - 1 ? 1 : -1}]
+        set x [expr {$ax + $xpitch * ($c + 1)}]
         set k 0
-        foreach net $nets {
-            set xt [expr {$x - 6.4 + 3.2 * $k}]
+        foreach net [dict get $order $c] {
+            set xt [expr {$x + $s * (-$half + 1.5 + 3.2 * $k)}]
             set ytop 0
-            for {set r 0} {$r < 4} {incr r} {
-                if {[lindex [dict get $plates [lindex $core $r $c]] 0] ne $net} continue
+            for {set r 0} {$r < $ncore} {incr r} {
+                if {[lindex [dict get $plates [lindex $sc1_core $r $c]] 0] ne $net} continue
                 set y [expr {$ay + $ypitch * ($r + 1)}]
                 via4 $xt $y
                 set ytop $y
@@ -443,19 +535,48 @@ proc draw_sc1 {} {
         }
     }
 
+    # vbcm, quiet, runs the whole width of the pfet row, so the end
+    # devices' gates do not see the summing track under it
+    set xprow [expr {$xsouth + 1.15 + 2.3 * $pshift}]
+    dict lappend south xs.sd.vbcm [expr {$xprow - 0.5}] \
+        [expr {$xprow + 2.3 * [llength $south_p] + 0.5}]
+
+    # Clock feeds: the pfet gate tracks run on west under the shield, past
+    # the first column's top-plate tracks, and drop on met4 risers to the
+    # south edge. There they cross only the CMFB tracks.
+    set xfirst [expr {$ax + $xpitch - $half + 1.5}]
+    set k 0
+    foreach net $south_b {
+        set xr [expr {$xfirst - 12.0 - 0.8 * $k}]
+        set yt [dict get $south b.$net]
+        vwire m4 $xr [dict get $south ybot] $yt 0.4
+        via3 $xr $yt
+        dict lappend south xs.b.$net $xr
+        dict set south feed.$net $xr
+        incr k
+    }
+
+    # Shield: grounded met4 over the pfet row and its gate channel, under
+    # the top-plate tracks, joined to the bottom dummies' top plates
+    set ybot_p [expr {[dict get $south sd.[lindex $south_sd end]] + 1.0}]
+    set ysh [expr {$ay - $half + 1.0}]
+    rect m4 [expr {$xfirst - 11.4}] [expr {$ybot_p - 0.3}] \
+        [expr {$xsouth + 2.3 * [llength $south_n] + 0.5}] $ysh
+    set yfloor [dict get $south ybot]
+
     # CMFB capacitors west of the array, above the switch tracks they use:
     # p on the left, n on the right, Cr under Cc. The Cc risers pass beside
     # the narrower Cr.
-    set colw 11.86
+    set colw [expr {$sc1_cc + 1.86}]
     set xleft [expr {$x0 + $colw / 2.0}]
     set xright [expr {$xleft + $colw + 1.5}]
-    set ycr [expr {$ysd_s + 0.8 * ([llength $south_sd] - 1) + 2.4 + 7.1 / 2.0}]
-    set ycc [expr {$ycr + 7.1 / 2.0 + 0.2 + 1.5 + 0.2 + 5.0}]
+    set ycr [expr {$ysd_s + 0.8 * ([llength $south_sd] - 1) + 2.4 + $sc1_cr / 2.0}]
+    set ycc [expr {$ycr + $sc1_cr / 2.0 + 1.9 + $sc1_cc / 2.0}]
     set caps [list \
-        [list XCrp $xleft $ycr 7.1 crpl crpr 0.0] \
-        [list XCrn $xright $ycr 7.1 crnl crnr 0.0] \
-        [list XCcp $xleft $ycc 10 outp cmfb -5.0] \
-        [list XCcn $xright $ycc 10 outn cmfb -5.0]]
+        [list XCrp $xleft $ycr $sc1_cr crpl crpr 0.0] \
+        [list XCrn $xright $ycr $sc1_cr crnl crnr 0.0] \
+        [list XCcp $xleft $ycc $sc1_cc outp cmfb [expr {-$sc1_cc / 2.0}]] \
+        [list XCcn $xright $ycc $sc1_cc outn cmfb [expr {-$sc1_cc / 2.0}]]]
     foreach cap $caps {
         lassign $cap name x y w tnet bnet dx
         place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w
@@ -471,38 +592,65 @@ proc draw_sc1 {} {
         dict lappend south xs.sd.$bnet $xs
     }
 
+    # Nets shared with ota1 leave on the east edge in met2, at ota1's pin
+    # heights. Each leaves its track on a met2 jog east of the output
+    # buses; a run's length does not depend on where it jogs.
+    set xj [expr {$xe2 + 2.3}]
+    foreach net {cmfb vgn vgp outn outp} {
+        set yc [dict get $south sd.$net]
+        set yp [expr {$sc1_ota_dy + [dict get $sc1_ota_pins $net]}]
+        dict lappend south xs.sd.$net $xj
+        via2 $xj $yc
+        vwire m2 $xj $yc $yp 0.3
+        hwire m2 $yp [expr {$xj - 0.15}] $xeast 0.3
+        dict set south edge.$net $yp
+        set xj [expr {$xj + 0.8}]
+    }
+
+    # Supply rails along the south edge and up the east edge, where they
+    # meet ota1's rails
+    lassign [dict get $sc1_ota_rails vssa] y0 y1
+    set yvss0 [expr {$sc1_ota_dy + $y0}]
+    rect m3 [expr {$xvss - 0.5}] $yvss0 $xeast [expr {$sc1_ota_dy + $y1}]
+    set yvdd0 [expr {$sc1_ota_dy + $y1 + 0.5}]
+    set yvdd1 [expr {min($yvdd0 + 1.0, $yfloor - 0.5)}]
+    rect m3 [expr {$xvdd - 0.5}] $yvdd0 [expr {$xeast - 0.3}] $yvdd1
+    lassign [dict get $sc1_ota_rails vdda] y0 y1
+    rect m3 [expr {$xeast - 1.3}] $yvdd0 [expr {$xeast - 0.3}] [expr {$sc1_ota_dy + $y1}]
+    rect m3 [expr {$xeast - 1.3}] [expr {$sc1_ota_dy + $y0}] $xeast [expr {$sc1_ota_dy + $y1}]
+    via2 $xvss [expr {$yvss0 + 1.0}]
+    via2 $xvdd [expr {($yvdd0 + $yvdd1) / 2.0}]
+
     # supply straps, bottom to top of the switch banks
-    set ybase [expr {[dict get $south ybot] - 0.5}]
     set yroof [expr {[dict get $sel ytop] + 0.5}]
-    vwire m2 $xvss $ybase $yroof 1.0
-    vwire m2 $xvdd $ybase $yroof 1.0
+    vwire m2 $xvss [expr {$yvss0 + 0.5}] $yroof 1.0
+    vwire m2 $xvdd $yvdd0 $yroof 1.0
 
     # ports: switch inputs on the track ends, the OTA side on the east edge.
     # Tracks go in first, since a label takes the top layer under it.
-    foreach net {vgp vgn outp outn cmfb} {
-        dict lappend south xs.sd.$net [expr {$xeast + 0.2}]
-    }
     set y2 [expr {[dict get $sel b.db] + 0.8}]
     hwire m3 $y2 [expr {$x0 - 1.0}] [expr {$x0 + 1.0}] 0.4
     bank_tracks $tg
     bank_tracks $sel
     bank_tracks $south
 
-    pin vssa m2 $xvss [expr {$ybase + 0.5}]
-    pin vdda m2 $xvdd [expr {$ybase + 0.5}]
+    pin vssa m2 $xvss [expr {$yvss0 + 1.0}]
+    pin vdda m2 $xvdd [expr {($yvdd0 + $yvdd1) / 2.0}]
     foreach {group ch net} {
         tg sd vinp  tg sd vinn  tg sd refp  tg sd refn
         tg a p1d  tg b p1db  sel a d  sel a db  sel a p2d
         south sd vcm  south sd vbcm  south sd vcmi
         south a p1  south a p2  south a rst
-        south b p1b  south b p2b  south b rstb
     } {
         set geo [set $group]
         set x [expr {[tcl::mathfunc::min {*}[dict get $geo xs.$ch.$net]] - 0.2}]
         pin $net m3 $x [dict get $geo $ch.$net]
     }
+    foreach net $south_b {
+        pin $net m4 [dict get $south feed.$net] [expr {[dict get $south ybot] + 0.2}]
+    }
     foreach net {vgp vgn outp outn cmfb} {
-        pin $net m3 [expr {$xeast + 0.2}] [dict get $south sd.$net]
+        pin $net m2 [expr {$xeast - 0.1}] [dict get $south edge.$net]
     }
     # p2db drives nothing here; it gets a stub of its own to carry the label
     pin p2db m3 [expr {$x0 - 0.8}] $y2

@@ -32,10 +32,10 @@ signoff: cosim layout
 	echo; echo "signoff/pending (open rows, parts not built yet):"; cat signoff/pending; \
 	exit $$status
 
-# The first integrator's two drawn cells
-layout: build/layout/ota1.gds build/layout/sc1.gds
+# The first integrator's two drawn cells and their assembly
+layout: build/layout/ota1.gds build/layout/sc1.gds build/layout/integ1.gds
 
-build/layout/ota1.gds build/layout/sc1.gds &: $(wildcard layout/*.tcl)
+build/layout/ota1.gds build/layout/sc1.gds build/layout/integ1.gds &: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	$(MAGIC) layout/integ1.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 

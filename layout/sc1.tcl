@@ -217,7 +217,7 @@ proc mim_geo {x y w l} {
 }
 
 # Flip a placed cell left to right about its own centre
-proc flip {name} {
+proc flip_cell {name} {
     select cell $name
     sideways
     select clear
@@ -231,7 +231,7 @@ proc mrect {layer xc s dx0 y0 dx1 y1} {
 }
 
 # One switch of the given role: {name model w l drain gate source}
-proc device {role name model dnet gnet snet} {
+proc sized_switch {role name model dnet gnet snet} {
     global sc1_switch
     lassign [dict get $sc1_switch $role] w l
     return [list $name $model $w $l $dnet $gnet $snet]
@@ -263,32 +263,32 @@ proc draw_sc1 {} {
     set plvt sky130_fd_pr__pfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
     set south_n [list \
-        [device cmfbn XMc5n $nlvt vcm p2 crpl] \
-        [device cmfbn XMc1n $nlvt outp p1 crpl] \
-        [device cmfbn XMc3n $nlvt cmfb p1 crpr] \
-        [device cmfbn XMc7n $nlvt vbcm p2 crpr] \
-        [device zero XMzp $nfet vgp rst vcmi] \
-        [device top XMsp $nfet vgp p2 tp] \
-        [device shortn XMon1 $nlvt outp rst outn] \
-        [device top XMts $nfet tp p1 tn] \
-        [device shortn XMon2 $nlvt outn rst outp] \
-        [device top XMsn $nfet tn p2 vgn] \
-        [device zero XMzn $nfet vcmi rst vgn] \
-        [device cmfbn XMc8n $nlvt crnr p2 vbcm] \
-        [device cmfbn XMc4n $nlvt crnr p1 cmfb] \
-        [device cmfbn XMc2n $nlvt crnl p1 outn] \
-        [device cmfbn XMc6n $nlvt crnl p2 vcm]]
+        [sized_switch cmfbn XMc5n $nlvt vcm p2 crpl] \
+        [sized_switch cmfbn XMc1n $nlvt outp p1 crpl] \
+        [sized_switch cmfbn XMc3n $nlvt cmfb p1 crpr] \
+        [sized_switch cmfbn XMc7n $nlvt vbcm p2 crpr] \
+        [sized_switch zero XMzp $nfet vgp rst vcmi] \
+        [sized_switch top XMsp $nfet vgp p2 tp] \
+        [sized_switch shortn XMon1 $nlvt outp rst outn] \
+        [sized_switch top XMts $nfet tp p1 tn] \
+        [sized_switch shortn XMon2 $nlvt outn rst outp] \
+        [sized_switch top XMsn $nfet tn p2 vgn] \
+        [sized_switch zero XMzn $nfet vcmi rst vgn] \
+        [sized_switch cmfbn XMc8n $nlvt crnr p2 vbcm] \
+        [sized_switch cmfbn XMc4n $nlvt crnr p1 cmfb] \
+        [sized_switch cmfbn XMc2n $nlvt crnl p1 outn] \
+        [sized_switch cmfbn XMc6n $nlvt crnl p2 vcm]]
     set south_p [list \
-        [device cmfbp XMc5p $plvt vcm p2b crpl] \
-        [device cmfbp XMc1p $plvt outp p1b crpl] \
-        [device cmfbp XMc3p $plvt cmfb p1b crpr] \
-        [device cmfbp XMc7p $plvt vbcm p2b crpr] \
-        [device shortp XMop1 $plvt outp rstb outn] \
-        [device shortp XMop2 $plvt outn rstb outp] \
-        [device cmfbp XMc8p $plvt crnr p2b vbcm] \
-        [device cmfbp XMc4p $plvt crnr p1b cmfb] \
-        [device cmfbp XMc2p $plvt crnl p1b outn] \
-        [device cmfbp XMc6p $plvt crnl p2b vcm]]
+        [sized_switch cmfbp XMc5p $plvt vcm p2b crpl] \
+        [sized_switch cmfbp XMc1p $plvt outp p1b crpl] \
+        [sized_switch cmfbp XMc3p $plvt cmfb p1b crpr] \
+        [sized_switch cmfbp XMc7p $plvt vbcm p2b crpr] \
+        [sized_switch shortp XMop1 $plvt outp rstb outn] \
+        [sized_switch shortp XMop2 $plvt outn rstb outp] \
+        [sized_switch cmfbp XMc8p $plvt crnr p2b vbcm] \
+        [sized_switch cmfbp XMc4p $plvt crnr p1b cmfb] \
+        [sized_switch cmfbp XMc2p $plvt crnl p1b outn] \
+        [sized_switch cmfbp XMc6p $plvt crnl p2b vcm]]
     # p and n nets see matching neighbours (vcm and vbcm are quiet)
     set south_sd {crpr crpl outp cmfb outn crnl crnr vcm vgp tp vcmi tn vgn vbcm}
     set south_a {p1 p2 rst}
@@ -297,19 +297,19 @@ proc draw_sc1 {} {
     # reference and input transmission gates west of the array, with the
     # two reference selectors in a bank of their own above them
     set tg_n [list \
-        [device inputn XMinp $nlvt vinp p1d bp] \
-        [device refn XMrpn1 $nlvt refp selhi bp] \
-        [device refn XMrpn2 $nlvt refn sello bp] \
-        [device refn XMrnn2 $nlvt bn sello refp] \
-        [device refn XMrnn1 $nlvt bn selhi refn] \
-        [device inputn XMinn $nlvt bn p1d vinn]]
+        [sized_switch inputn XMinp $nlvt vinp p1d bp] \
+        [sized_switch refn XMrpn1 $nlvt refp selhi bp] \
+        [sized_switch refn XMrpn2 $nlvt refn sello bp] \
+        [sized_switch refn XMrnn2 $nlvt bn sello refp] \
+        [sized_switch refn XMrnn1 $nlvt bn selhi refn] \
+        [sized_switch inputn XMinn $nlvt bn p1d vinn]]
     set tg_p [list \
-        [device inputp XMipp $plvt vinp p1db bp] \
-        [device refp XMrpp1 $plvt refp nah1 bp] \
-        [device refp XMrpp2 $plvt refn nal1 bp] \
-        [device refp XMrnp2 $plvt bn nal1 refp] \
-        [device refp XMrnp1 $plvt bn nah1 refn] \
-        [device inputp XMipn $plvt bn p1db vinn]]
+        [sized_switch inputp XMipp $plvt vinp p1db bp] \
+        [sized_switch refp XMrpp1 $plvt refp nah1 bp] \
+        [sized_switch refp XMrpp2 $plvt refn nal1 bp] \
+        [sized_switch refp XMrnp2 $plvt bn nal1 refp] \
+        [sized_switch refp XMrnp1 $plvt bn nah1 refn] \
+        [sized_switch inputp XMipn $plvt bn p1db vinn]]
     set tg_sd {vinp bp refp refn bn vinn}
     set sel_n [list \
         [list XMah5 $nfet 1 0.15 sah1 d vssa] \
@@ -412,7 +412,7 @@ proc draw_sc1 {} {
             set x [expr {$ax + $xpitch * $i}]
             set y [expr {$ay + $ypitch * $j}]
             place XC${i}${j} sky130_fd_pr__cap_mim_m3_1 $x $y w $sc1_unit l $sc1_unit ccov -5
-            if {$s < 0} {flip XC${i}${j}}
+            if {$s < 0} {flip_cell XC${i}${j}}
             mrect m4 $x $s [expr {-$half + 0.8}] [expr {$y - 0.65}] [expr {$half - 1.5}] [expr {$y + 0.65}]
             if {$i == 0 || $i == $last || $j == 0 || $j == $last} {
                 # dummy: top plate shorted to the bottom-plate strip
@@ -654,4 +654,5 @@ proc draw_sc1 {} {
     }
     # p2db drives nothing here; it gets a stub of its own to carry the label
     pin p2db m3 [expr {$x0 - 0.8}] $y2
+    return $xeast
 }

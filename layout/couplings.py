@@ -57,6 +57,8 @@ def read(path):
             caps[key] = caps.get(key, 0.0) + farads
         elif head[0] == "x":
             nets.update(nodes[:-1])
+        elif head[0] == "m":
+            nets.update(nodes[:4])
         else:
             nets.update(nodes[:2])
     return caps, nets

@@ -22,9 +22,10 @@ set sc1_reach {
 set sc1_chy {2.bp 1.65 2.bn 2.55 0.outp 1.6 0.outn 3.3 1.outp 1.6 1.outn 3.3
     3.outp 0.85 3.outn 2.6 4.outp 0.85 4.outn 2.6}
 
-# CMFB capacitor sides, um
+# CMFB capacitor sides, and the short side of their dummies, um
 set sc1_cc 10
 set sc1_cr 7.1
+set sc1_cmfb_dummy 5
 
 # Switch w and l, um
 set sc1_switch {
@@ -238,7 +239,7 @@ proc sized_switch {role name model dnet gnet snet} {
 }
 
 proc draw_sc1 {} {
-    global sc1_unit sc1_core sc1_reach sc1_chy sc1_cc sc1_cr
+    global sc1_unit sc1_core sc1_reach sc1_chy sc1_cc sc1_cr sc1_cmfb_dummy
     global sc1_ota_dy sc1_ota_pins sc1_ota_rails
     load sc1
     drc off
@@ -382,10 +383,20 @@ proc draw_sc1 {} {
         dict lappend tg xs.sd.$net $xj
     }
 
+    # CMFB group columns: dummy, p, n, dummy. Its west edge is the array's
+    # west limit too.
+    set colw [expr {$sc1_cc + 1.86}]
+    set dumw [expr {$sc1_cmfb_dummy + 1.86}]
+    set xdw [expr {$x0 + $dumw / 2.0}]
+    set xleft [expr {$xdw + $dumw / 2.0 + 1.5 + $colw / 2.0}]
+    set xright [expr {$xleft + $colw + 1.5}]
+    set xde [expr {$xright + $colw / 2.0 + 1.5 + $dumw / 2.0}]
+    set xcmfb [expr {$xde + $dumw / 2.0}]
+
     # Array west edge 2.5 um past the jogs (capm.11 from the track ends). The
     # met5 output buses run over the east dummy column, clear of its met4.
     # The east edge leaves room for a vdda rail beside the array.
-    set ax [expr {round(($xjbp + 2.5 + $edge) * 10) / 10.0}]
+    set ax [expr {round((max($xjbp + 2.5, $xcmfb + 1.5) + $edge) * 10) / 10.0}]
     set xlast [expr {$ax + ($nside - 1) * $xpitch}]
     set axis [expr {$ax + ($nside - 1) * $xpitch / 2.0}]
     set xe1 [expr {$xlast - 4.0}]
@@ -567,9 +578,6 @@ proc draw_sc1 {} {
     # CMFB capacitors west of the array, above the switch tracks they use:
     # p on the left, n on the right, Cr under Cc. The Cc risers pass beside
     # the narrower Cr.
-    set colw [expr {$sc1_cc + 1.86}]
-    set xleft [expr {$x0 + $colw / 2.0}]
-    set xright [expr {$xleft + $colw + 1.5}]
     set ycr [expr {$ysd_s + 0.8 * ([llength $south_sd] - 1) + 2.4 + $sc1_cr / 2.0}]
     set ycc [expr {$ycr + $sc1_cr / 2.0 + 1.9 + $sc1_cc / 2.0}]
     set caps [list \
@@ -591,6 +599,29 @@ proc draw_sc1 {} {
         via3 $xs $yt
         dict lappend south xs.sd.$bnet $xs
     }
+
+    # Dummies west, east and north of the CMFB capacitors, narrow ones, with
+    # both plates on vssa; the south side is where the risers leave. The
+    # bottom plates are joined in met3 and tied to the vssa strap.
+    set d $sc1_cmfb_dummy
+    set ytop [expr {$ycc + $sc1_cc / 2.0 + 1.9 + $d / 2.0}]
+    set dummies [list \
+        [list $xdw $ycr $d $sc1_cr] [list $xdw $ycc $d $sc1_cc] [list $xdw $ytop $d $d] \
+        [list $xleft $ytop $sc1_cc $d] [list $xright $ytop $sc1_cc $d] \
+        [list $xde $ycr $d $sc1_cr] [list $xde $ycc $d $sc1_cc] [list $xde $ytop $d $d]]
+    set k 0
+    foreach dummy $dummies {
+        lassign $dummy x y w l
+        place XCd$k sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+        rect m4 [expr {$x + $w / 2.0 - 1.0}] [expr {$y - $l / 2.0 + 0.9}] \
+            [expr {$x + $w / 2.0 + 0.5}] [expr {$y + $l / 2.0 - 0.9}]
+        incr k
+    }
+    vwire m3 $xdw $ycr $ytop 1.0
+    vwire m3 $xde $ycr $ytop 1.0
+    hwire m3 $ytop $xdw $xde 1.0
+    hwire m3 $ycr [expr {$xvss - 0.5}] $xdw 1.0
+    via2 $xvss $ycr
 
     # Nets shared with ota1 leave on the east edge in met2, at ota1's pin
     # heights. Each leaves its track on a met2 jog east of the output

@@ -39,10 +39,11 @@ build/layout/ota1.gds build/layout/sc1.gds build/layout/integ1.gds &: $(wildcard
 	@mkdir -p build/layout
 	$(MAGIC) layout/integ1.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 
-# Pictures of the drawn cells for the design notes (committed as doc/ota1.png and doc/sc1.png)
+# Pictures of the drawn cells for the design notes (committed as doc/ota1.png, doc/sc1.png and doc/integ1.png)
 pictures: layout
 	$(PYTHON_EXE) layout/plot_gds.py build/layout/ota1.gds doc/ota1.png 900 500
 	$(PYTHON_EXE) layout/plot_gds.py build/layout/sc1.gds doc/sc1.png 800 800
+	$(PYTHON_EXE) layout/plot_gds.py build/layout/integ1.gds doc/integ1.png 900 480
 
 # Outside CI: each block's shortest bench at the crossings of the supply, temperature and
 # passive ranges, and whole conversions at both ends of the input common-mode range

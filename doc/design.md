@@ -176,16 +176,18 @@ in p1 and resets every plate to vcm in p2, so y = (V1 + V2) Cu / (2 Cu + Cp) at 
 
 ## Layout of the first integrator
 
-ota1 and sc1 are drawn by one Magic Tcl script, `layout/integ1.tcl`, from the kit's device
-generators, with wires painted at explicit coordinates (`make layout` writes both GDS files
-into build/layout). Both cells are clean in the kit's KLayout deck and Magic's full rules and
-match their schematics in LVS (`signoff run signoff/integ1.toml`). The figures below are from
-that run.
+ota1 and sc1 are drawn in Magic from the kit's device generators, with wires painted at
+explicit coordinates, by one Tcl script a cell (`layout/ota1.tcl`, `layout/sc1.tcl`).
+`layout/integ1.tcl` runs both and then abuts them in the cell integ1, and `make layout` writes
+the three GDS files into build/layout. All three are clean in the kit's KLayout deck and Magic's
+full rules and match their schematics in LVS (`signoff run signoff/integ1.toml`). The figures
+below are from that run, on the extracted layout.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
 | ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,186 fF |
-| sc1 | 145.4 x 147.0 um | 21,374 um2 | 902 fF |
+| sc1 | 163.9 x 154.0 um | 25,245 um2 | 1,019 fF |
+| integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,204 fF |
 
 ![ota1](ota1.png)
 
@@ -204,15 +206,69 @@ sc1 is a 6 x 6 array of 0.5 pF MIM units whose 4 x 4 core holds Cs1 and Ci1 and 
 ring is dummies with both plates on vssa. Reading the core rows from the bottom, the units are
 `Ip In Ip In / In Sp Sn Ip / Ip Sn Sp In / In Ip In Ip` (I for Ci1, S for Cs1, p and n for the
 side), so Cs1 is a cross-coupled quad at the centre and each side's Cs1 and Ci1 share the
-array's centre as their centroid. Top plates are collected by one met5 track a net over each
-column and bottom plates by met4 tracks in the channels between rows. The top-plate, reset and
-CMFB switches sit in a mirrored bank under the array, the input and reference transmission
-gates with their two selectors on the west side where bp and bn leave the array, and the
-CMFB capacitors in the south-west corner. Each p net's extracted wiring is within about 5 fF
-of its n twin (vgp 128 fF, vgn 123 fF, tp 60 fF, tn 59 fF, counting every extracted
-capacitor on the net in `signoff extract signoff/integ1.toml sc1`). The CMFB switches sit about 40 um
-from Cc and Cr, which gives each refresh-capacitor plate about 30 fF of wiring. That only adds a
-little common-mode charge pumping, because cmfb settles at vbcm and the outputs at vcm.
+array's centre as their centroid. The unit size, the core and the switch sizes are set at the
+head of `layout/sc1.tcl`, and the pitches follow the unit.
+
+The east half of sc1 is the west half mirrored with p and n swapped. The east units are flipped
+too, and each east column takes its met5 top-plate tracks in the mirrored order of its twin, so
+every track to tp, tn, vgp or vgn has its twin at the same distance from the axis. The switch
+bank under the array (top-plate, reset and CMFB switches) is centred on that axis. The clocks
+reach it without meeting a top-plate track:
+
+- A grounded met4 sheet covers the pfet row and its gate channel (p1b, p2b, rstb) under the
+  met5 tracks, and is joined to the bottom dummies' top plates.
+- The pfet gate tracks run west under the sheet and drop on met4 risers to the south edge,
+  west of the first column, where they cross only the CMFB tracks.
+- The nfet gate channel (p1, p2, rst) is the bank's lowest, so its feeds come from the south.
+- vbcm, a quiet net, runs under the whole pfet row, which keeps the end devices' gates off the
+  summing track below it.
+
+Bottom plates are collected by met4 tracks in the channels between rows. The input and
+reference transmission gates and their selectors sit on the west side where bp and bn leave the
+array. The CMFB capacitors sit in the south-west corner with narrow dummies on their west, east
+and north sides, both plates on vssa. Their south side stays open for the risers down to the
+switch tracks.
+
+The clock coupling row holds every clock's coupling to the two members of each p/n pair within
+10 aF of each other (`python3 layout/couplings.py NETLIST`, a command bench of the
+configuration). On the extracted integ1 the largest difference is 1.3 aF, where the unmirrored
+array had 217 aF (p1b into vgp and vgn).
+
+| clock | tp | tn | vgp | vgn |
+|---|---|---|---|---|
+| p1 | 51.3 aF | 51.6 aF | 5.8 aF | 6.3 aF |
+| p1b | 3.2 aF | 3.1 aF | 9.5 aF | 10.7 aF |
+| p2 | 43.7 aF | 43.7 aF | 44.3 aF | 43.9 aF |
+| p2b | 5.7 aF | 5.5 aF | 2.5 aF | 3.1 aF |
+| rst | 2.5 aF | 2.5 aF | 39.8 aF | 39.4 aF |
+| rstb | 0 | 0 | 0 | 0 |
+
+p1d, p1db, p2d and p2db drive only the west switches and couple nothing into these nets. Each p
+net's extracted wiring is within 0.3 fF of its n twin (vgp 137.6 fF, vgn 137.5 fF, tp 65.1 fF,
+tn 65.4 fF, counting every extracted capacitor on the net in `signoff extract
+signoff/integ1.toml sc1`).
+
+![integ1](integ1.png)
+
+In integ1, ota1 abuts sc1's east edge with its outline 5.5 um below sc1's origin (`sc1_ota_dy`
+in `layout/sc1.tcl`). sc1 brings each shared net to the edge in met2 at the height of ota1's pin,
+and its vssa and vdda in met3 rails that meet ota1's own, so the top cell holds no wire, only
+the port labels on small pads over the leaves' metal.
+
+| net | sc1 | ota1 pin | height in sc1 |
+|---|---|---|---|
+| vgn | summing node, n | inp | 30.85 um |
+| vgp | summing node, p | inn | 17.99 um |
+| outn | output, n | outn | 13.80 um |
+| outp | output, p | outp | 12.80 um |
+| cmfb | CMFB output | cmfb | 8.55 um |
+| vdda | east rail | top rail | 63.23 to 65.23 um |
+| vssa | south rail | bottom rail | -5.5 to -3.5 um |
+
+The summing nodes leave the p2 switches on their channel tracks and turn up to their pins on
+met2 jogs east of the array. vgp's horizontal run is 9.64 um longer, vgn's jog 9.66 um longer,
+so the two runs from switch to edge are equal within 0.02 um. ota1 and sc1 stay the listed,
+simulated cells, and the settling row runs on the flat extraction of integ1.
 
 The layout is drawn for DRC and LVS without antenna or density checks, which signoff does
 not run on these cells.

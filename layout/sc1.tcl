@@ -41,8 +41,9 @@ set sc1_switch {
     refp   {8 0.35}
 }
 
-# ota1 sits east of sc1 and abuts it, its outline this far above sc1's
-# origin. The west-edge pins of ota1 (m2) and its supply rails (m3), in
+# ota1 abuts sc1's east edge with its origin this far above sc1's (a
+# negative value puts it below). Heights of ota1's west-edge pins (m2),
+# keyed by the sc1 net that meets each, and of its supply rails (m3), in
 # ota1's own y.
 set sc1_ota_dy -5.5
 set sc1_ota_pins {vgn 36.35 vgp 23.49 outn 19.30 outp 18.30 cmfb 14.05}
@@ -554,7 +555,9 @@ proc draw_sc1 {} {
 
     # Clock feeds: the pfet gate tracks run on west under the shield, past
     # the first column's top-plate tracks, and drop on met4 risers to the
-    # south edge. There they cross only the CMFB tracks.
+    # south edge. There they cross only the CMFB tracks. The risers keep
+    # 12 um from the first column's vgp track: at 2.6 um, p1b took 110 aF
+    # more into vgp than into vgn.
     set xfirst [expr {$ax + $xpitch - $half + 1.5}]
     set k 0
     foreach net $south_b {
@@ -625,7 +628,8 @@ proc draw_sc1 {} {
 
     # Nets shared with ota1 leave on the east edge in met2, at ota1's pin
     # heights. Each leaves its track on a met2 jog east of the output
-    # buses; a run's length does not depend on where it jogs.
+    # buses; a run's length does not depend on where it jogs. cmfb jogs
+    # first, since its drop passes the height of outp's pin.
     set xj [expr {$xe2 + 2.3}]
     foreach net {cmfb vgn vgp outn outp} {
         set yc [dict get $south sd.$net]

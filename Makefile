@@ -70,7 +70,7 @@ model-sweep: cosim layout model
 
 # Outside CI: one conversion at typical and slow under the trapezoidal rule and Gear, each at
 # 50 and 20 ns step limits (about 25 minutes of one core each)
-METHOD_RUNS := trap50 trap20 gear50 gear20
+METHOD_RUNS := trap50 trap20 gear50 gear20 damped50
 
 method: cosim layout
 	@mkdir -p build/crossings

@@ -23,6 +23,8 @@ Venl en_l 0 pwl(0 0 4.003u 0 4.004u {vdd})
 Xcore vinp vinn refp refn ibias clk rst_l en_l d db vdd 0 adc_core
 Cdload d 0 5f
 
+* Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
+.options method=gear
 .tran 1n 6u 0 5n
 .save v(vdd) v(xcore.p1) v(xcore.p1d) v(xcore.p2) v(xcore.p2d) v(xcore.strobe) v(xcore.rst)
 + v(xcore.xclk.rst_x)

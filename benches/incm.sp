@@ -13,21 +13,26 @@ Rrefn refn_s refn 10
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
 
-* reset until the 30 us edge, then clock 0 starts; no strobe
-* From the operating point the SC-CMFB takes up to 25 us (fast, hot, 1.71 V) to bring the
-* output common mode to vcm.
-Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0)
+* Three 16-clock runs in one transient, at 0.9, 0.6 and 1.2 V input common mode, each from
+* its own reset. The first reset lasts 30 us, because from the operating point the SC-CMFB
+* takes up to 25 us (fast, hot, 1.71 V) to bring the output common mode to vcm. The later
+* ones last three clocks: the common mode steps in p2 of the clock after a run, while the
+* input switches are open, and the first reset p2 gives the top plates back their charge.
+Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0
++ 47.003u 0 47.004u {vdd} 50.003u {vdd} 50.004u 0
++ 67.003u 0 67.004u {vdd} 70.003u {vdd} 70.004u 0)
 Ven en_l 0 0
 
-* +0.5 Vref about the common mode vicm, 1 kohm a leg
-Vicm icm 0 dc 0.9
+* +0.5 Vref about the common mode, 1 kohm a leg
+Vicm icm 0 pwl(0 0.9 46.7u 0.9 46.71u 0.6 66.7u 0.6 66.71u 1.2)
 Vinp inp_s icm {0.25*vref}
 Rinp inp_s vinp 1k
 Vinn inn_s icm {-0.25*vref}
 Rinn inn_s vinn 1k
 
-* d = +1, +1, +1, -1, ... from clock 0, so that V1 comes back to zero every fourth clock
-* at +0.5 Vref; each bit changes 10 ns after its strobe time
+* d = +1, +1, +1, -1, ... from each clock 0, so that V1 comes back to zero every fourth clock
+* at +0.5 Vref; each bit changes 10 ns after its strobe time. The runs start 20 us apart, five
+* periods of the pattern.
 Vdn dn 0 pulse(0 {vdd} 32.51u 1n 1n 999n 4u)
 Vdbn dbn 0 pulse({vdd} 0 32.51u 1n 1n 999n 4u)
 Xdd dn d vdd 0 dbit
@@ -44,56 +49,63 @@ Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
 .csparam vref_cs = {vref}
-.csparam vdd_cs = {vdd}
-.tran 2n 46.4u 0 10n
-.save v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi) v(rst)
+* Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
+.options method=gear
+.tran 2n 86.4u 0 10n
+.save v(vdd) v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi) v(rst)
 
 .control
-* one transient at each common mode; V1 in p1 of clock 16 against clock 0, over 16 b
-let lsb = 2*vref_cs/4096
-set lsb = $&lsb
-let half = vdd_cs/2
-let rst_peak_pct = 0
-foreach cm 0.9 0.6 1.2
-  alter vicm dc = $cm
-  run
-  let v1 = v(o1p) - v(o1n)
-  let vg = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
-  meas tran v1_first find v1 at=30.3u
-  meas tran v1_last find v1 at=46.3u
-  meas tran vg_cm find vg at=46.3u
-  let u_err = (v1_last - v1_first)*3/16
-  let vg_mv = 1000*vg_cm
+run
+let v1 = v(o1p) - v(o1n)
+let vg = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
+meas tran vsup find v(vdd) at=1u
+let half = vsup/2
 
-  * rst must stay low from its release to the end of the run
-  meas tran t_release when v(rst)=$&half fall=1
-  let t_watch = t_release + 10n
-  meas tran rst_peak max v(rst) from=$&t_watch to=46.4u
-  if 100*rst_peak/vdd_cs > rst_peak_pct
-    let rst_peak_pct = 100*rst_peak/vdd_cs
-  end
-  if $cm = 0.9
-    set u_mid = $&u_err
-    set vg_mid = $&vg_mv
-  end
-  if $cm = 0.6
-    set u_low = $&u_err
-    set vg_low = $&vg_mv
-  end
-  if $cm = 1.2
-    set u_high = $&u_err
-    set vg_high = $&vg_mv
-  end
+* V1 in p1 of clock 16 against clock 0 of each run, over 16 b
+meas tran v1_first_mid find v1 at=30.3u
+meas tran v1_last_mid find v1 at=46.3u
+meas tran v1_first_low find v1 at=50.3u
+meas tran v1_last_low find v1 at=66.3u
+meas tran v1_first_high find v1 at=70.3u
+meas tran v1_last_high find v1 at=86.3u
+meas tran vg_mid find vg at=46.3u
+meas tran vg_low find vg at=66.3u
+meas tran vg_high find vg at=86.3u
+let u_mid = (v1_last_mid - v1_first_mid)*3/16
+let u_low = (v1_last_low - v1_first_low)*3/16
+let u_high = (v1_last_high - v1_first_high)*3/16
+
+* rst must stay low through each run's 17 clocks
+meas tran t_release_mid when v(rst)=$&half fall=1
+meas tran t_release_low when v(rst)=$&half fall=2
+meas tran t_release_high when v(rst)=$&half fall=3
+let t_watch = t_release_mid + 10n
+meas tran rst_peak_mid max v(rst) from=$&t_watch to=46.9u
+let t_watch = t_release_low + 10n
+meas tran rst_peak_low max v(rst) from=$&t_watch to=66.9u
+let t_watch = t_release_high + 10n
+meas tran rst_peak_high max v(rst) from=$&t_watch to=86.4u
+let rst_peak = rst_peak_mid
+if rst_peak_low > rst_peak
+  let rst_peak = rst_peak_low
+end
+if rst_peak_high > rst_peak
+  let rst_peak = rst_peak_high
 end
 
 * one LSB is 2 Vref/4096
-let err_mid_lsb = $u_mid/$lsb
-let shift_low_lsb = ($u_low - $u_mid)/$lsb
-let shift_high_lsb = ($u_high - $u_mid)/$lsb
+let lsb = 2*vref_cs/4096
+let err_mid_lsb = u_mid/lsb
+let shift_low_lsb = (u_low - u_mid)/lsb
+let shift_high_lsb = (u_high - u_mid)/lsb
+let sum_cm_mid_mv = 1000*vg_mid
+let sum_cm_low_mv = 1000*vg_low
+let sum_cm_high_mv = 1000*vg_high
+let rst_peak_pct = 100*rst_peak/vsup
 echo "err_mid_lsb = $&err_mid_lsb"
-echo "sum_cm_mid_mv = $vg_mid"
-echo "sum_cm_low_mv = $vg_low"
-echo "sum_cm_high_mv = $vg_high"
+echo "sum_cm_mid_mv = $&sum_cm_mid_mv"
+echo "sum_cm_low_mv = $&sum_cm_low_mv"
+echo "sum_cm_high_mv = $&sum_cm_high_mv"
 echo "shift_low_lsb = $&shift_low_lsb"
 echo "shift_high_lsb = $&shift_high_lsb"
 echo "rst_peak_pct = $&rst_peak_pct"

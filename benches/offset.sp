@@ -40,6 +40,8 @@ Xint2 o1p o1n vcm vcmi vbcm rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
 Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
+* Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
+.options method=gear
 .tran 2n 31.4u 0 10n
 .save v(o1p) v(o1n) v(vdd) v(rst)
 

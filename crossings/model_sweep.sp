@@ -15,6 +15,8 @@ Rinp inp_s vinp 1k
 Vinn inn_s 0 {0.9 - uin*vref/2}
 Rinn inn_s vinn 1k
 
+* Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
+.options method=gear
 .tran 2n 279.6u 0 50n
 .save v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0)

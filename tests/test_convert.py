@@ -101,3 +101,8 @@ def test_integration_refuses_a_tran_line_without_step_limit():
 def test_integration_replaces_the_decks_own_method():
     deck = convert.integration("t\n.options method=gear\n.tran 2n 1u 0 50n\n", "trap", None)
     assert deck.splitlines()[1:] == [".options method=trap", ".tran 2n 1u 0 50n"]
+
+
+def test_integration_sets_trapezoidal_damping():
+    deck = convert.integration("t\n.tran 2n 1u 0 50n\n", "trap", None, 0.4)
+    assert deck.splitlines()[1:] == [".options method=trap", ".options xmu=0.4", ".tran 2n 1u 0 50n"]

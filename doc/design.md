@@ -161,11 +161,13 @@ capacitances of tp and tn. The floating node moves with the input common mode in
 comes back to the summing nodes in p2, so a difference dC puts dC (Vin,cm - 0.9 V) of
 differential charge into OTA1 every clock, an input-referred shift of dC/Cs times the
 common-mode step. One femtofarad against Cs1 = 1 pF over 0.3 V is 0.3 mV, or 0.7 LSB. The
-drawn sc1 extracts tp at 60.2 fF and tn at 59.4 fF, mostly from unequal coupling to the
-outputs and the summing nodes, because the met5 top-plate tracks of the right half of the
-array are not the mirror image of the left half. The incm bench sees this as a shift of 0.4
-to 0.8 LSB at the common-mode ends (CI run of `signoff run signoff/adc.toml`). Mirroring the
-track order and the capacitor cells of the right half would take most of it away.
+first drawing of sc1 extracted tp at 60.2 fF and tn at 59.4 fF, because the met5 top-plate
+tracks of the right half of the array were not the mirror image of the left half, and the
+incm bench saw shifts of 0.4 to 0.8 LSB at the common-mode ends. The same asymmetry let the
+clocks couple unequally into tp/tn and the summing nodes, which made nearly all of the
+integrator's systematic offset (below). sc1 is now mirrored p to n (Layout of the first
+integrator), tp and tn extract within 0.3 fF of each other, and the incm rows are held to
+0.5 LSB.
 
 The reference switches of sc1 are driven by p2d AND d (and p2d AND db), made of static CMOS
 gates. The refresh capacitors sit between vcm and vbcm in p2 and across the outputs and cmfb
@@ -192,13 +194,22 @@ below are from that run, on the extracted layout.
 ![ota1](ota1.png)
 
 ota1 is built in rows, from the top: the vdda rail, the top sources with the reference diode
-at the west end, the PMOS cascodes, the tail, the input pair, the NMOS cascodes, two rows of
-folding sinks and the vssa rail. The input pair is one row of 40 two-finger units a side in
-ABBA order around a shared tail source, with a shorted dummy at each end, in an n-well of its
-own tapped on the tail. The folding sinks are common centroid over their two rows (ABBA above,
-BAAB below) with dummies at the row ends, and the cascode pairs are interleaved ABBA. The
-reference diode, tail and top sources share L = 4 um and one finger width, so their ratios
-are finger counts. The inputs, outputs and cmfb leave on the west edge, towards sc1.
+among them, the PMOS cascodes, the tail, the input pair, the NMOS cascodes, two rows of
+folding sinks and the vssa rail. The input pair is one row of 40 two-finger units, 20 a side,
+in ABBA order around a shared tail source, with a shorted dummy at each end, in an n-well of
+its own tapped on the tail, and a p+ ring on vssa closes round it, so the switched cell that
+abuts the west edge sees a grounded guard between its switches and the pair. The folding
+sinks are common centroid over their two rows (ABBA above, BAAB below) with dummies at the
+row ends, and the two rows swap their drain rails, so foldn and foldp each have the upper rail
+in one row and meet the same neighbours (10.45 and 10.40 fF to vssa, where the first drawing
+gave 7.6 and 16.6 fF). The cascode pairs are interleaved ABBA and every cascode row ends in a
+dummy shorted to its ring's rail. The reference diode XM1 sits in the middle of the
+top-source row between the two halves of XM10/XM11 (`n p p n p n | XM1 | p n n p n p`), and
+its cascode XM2 in the middle of the PMOS cascode row. XM1's own diffusion has no end dummies,
+because the row would then be wider than the cell. The reference diode, tail and top sources
+share L = 4 um and one finger width, so their ratios are finger counts, and `layout/ota1.tcl`
+checks that at its head, where every device's W, L, fingers and unit order are set. The
+inputs, outputs and cmfb leave on the west edge, towards sc1.
 
 ![sc1](sc1.png)
 

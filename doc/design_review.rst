@@ -6,7 +6,8 @@ The plan was broken before any circuit was drawn, by working concrete cases thro
 CPU time of the longest run). A second reading of the plan added the cases S1 and S2, and
 the review of the plan's second revision (input common mode, the model inside convert, the
 drawn integrator, the CI budget) added C1 to C5. P1 to P5 are repairs found after the first
-converter ran. Each row below names the failing case, how bad it is, what was done, and the test or run
+converter ran. L1 to L6 were found in a reading of the landed converter, latch, layout and
+benches, and D5 comes from the review of the plan's third revision. Each row below names the failing case, how bad it is, what was done, and the test or run
 that now covers it. A run named ``signoff sim BENCH`` means ``signoff sim signoff/adc.toml
 BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as well.
 
@@ -210,10 +211,74 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        step limit, clkgen's reset latch flipped when p1 fell in clock 3 and cleared both
        integrators in the middle of the steps.
      - moderate
-     - The step deck runs with Gear integration and refuses its figures if rst rises after
-       clock 0. No fix in clkgen: the flip was not seen with Gear. Open: convert and
-       alternate still use the trapezoidal rule with a 50 ns limit, and whether the latch
-       holds there at every step size has not been checked; at the step sizes they run,
-       their codes are within 1 LSB of ideal at every corner.
-     - *open observation*: step deck's rst check; code_error, reset_memory and
-       model_agreement rows.
+     - The step deck runs with Gear. The latch's float is mended (L1), and every bench that
+       runs clkgen through a reset now integrates with Gear (L5), after conversions at tt
+       and slow under both rules at 50 and 20 ns step limits gave codes within 1 LSB.
+     - step deck's rst check; the rst_held rows; the method runs in the design notes
+       (Simulator settings).
+   * - L1
+     - When p1 fell, dp1_b rose one inverter delay before dp1_t fell, and the reset latch's
+       held node had neither its input pull-up nor its keeper for about 0.1 ns.
+     - moderate
+     - Each keeper half has two clock devices in parallel on an early and a late copy of p1,
+       so the keeper takes over before the input path lets go and lets go only after the
+       input path has taken over. The keeper's data devices are longer than the input
+       path's, so a new rst_l always wins the overlap.
+     - latch_hold row (clocks bench, every corner): at most 1.15% of vdd.
+   * - L2
+     - No bench that signs the code watched rst after its release, so a latch flip in the
+       middle of a run showed only as a wrong figure.
+     - moderate
+     - convert, alternate, offset, settle and incm print the largest rst from 10 ns after
+       each release to the end of the run or conversion. loop1 and loop2 drive rst from
+       bench inverters and startup never releases it, so they have no such figure.
+     - rst_held_convert, rst_held_alternate, rst_held_offset (20 samples), rst_held_settle
+       (both configurations), rst_held_incm, each at most vdd/10.
+   * - L3
+     - sc1's right half was not the mirror of its left half, so the clocks coupled into tp
+       and tn and into vgp and vgn unequally (217 aF at worst, p1b into vgp against vgn). That
+       made 0.8 LSB of input common-mode shift at fast and most of the integrator's 0.21 to
+       0.29 mV systematic offset.
+     - serious
+     - sc1 is mirrored p to n, tracks and capacitor cells, and its clock channel runs under
+       a grounded met4 sheet and reaches the bank from the south, away from the top-plate
+       tracks. The largest p/n difference of a clock's coupling is 1.3 aF. The offset fell
+       from 245 to 63 uV at tt; what is left comes from the couplings among the plates and
+       summing nodes themselves, and stays open.
+     - clock_coupling row (signoff/integ1.toml, at most 10 aF); input_cm_low and
+       input_cm_high rows tightened to 0.5 LSB; *open*: integrator_offset row (at most 50 uV).
+   * - L4
+     - ota1 and sc1 met only through ideal wires, and cmfb would have crossed outp between
+       them.
+     - moderate
+     - sc1 brings vgn, vgp, outn, outp and cmfb to its east edge in ota1's pin order and at
+       its pin heights, with equal summing-node runs, and the supply rails meet. The cell
+       integ1 abuts the two with no wire of its own.
+     - DRC and LVS of integ1 in signoff/integ1.toml; its settling row on the flat extraction.
+   * - L5
+     - With rst watched, incm at tt under the trapezoidal rule showed the reset latch jump
+       to its other state within one 1 ns step at p1 of clock 3, although it is driven at
+       every instant; the damped rule (xmu = 0.4) did the same in settle at slow.
+     - moderate
+     - Every bench that runs clkgen through a reset integrates with Gear, at 1.2 to 1.3
+       times the CPU of the trapezoidal rule. incm runs its three common modes in one
+       transient to pay for it.
+     - rst_held rows; the method runs in the design notes.
+   * - L6
+     - ota1's fold nodes saw 7.6 and 16.6 fF to vssa from an unmirrored rail order, the
+       cascode rows had no end dummies, the reference diode sat at one end of its row, and
+       nothing guarded the input pair from the switched cell.
+     - minor
+     - The sink rows swap their drain rails, the cascode rows end in dummies, XM1 sits in
+       the middle of the top-source row and XM2 in the middle of the cascode row, and a p+
+       ring on vssa surrounds the pair. XM1's own diffusion still has no end dummies, and
+       the CMFB capacitors of sc1 have dummies on three sides only; both stay open.
+     - LVS of ota1; loop1 at slow_cold and fast (75.8 and 72.1 deg); *open*:
+       ota1_reference_dummies, sc1_cmfb_dummies.
+   * - D5
+     - Drawing integ1 as one cell and extracting it flat removes the ports where loop1
+       breaks the loop and where the characterisation finds ota1 and Cs1.
+     - moderate
+     - integ1 is an assembly of the two listed leaves, which stay the simulated cells of
+       the converter's configuration.
+     - loop1 and loop2 at every corner in signoff/adc.toml; DRC and LVS of integ1.

@@ -54,6 +54,40 @@ Cs2, because p1 of clock 0 rewrites them anyway. The phases keep running through
 so the SC-CMFB keeps refreshing and each reset p2 gives Cs1 back its common-mode charge
 (below).
 
+### Reset latch
+
+The latch in clkgen that retimes rst_l is a static latch with a clocked keeper. Its input
+path (rst_l through two series devices a side, clocked by dp1_b and dp1_t) drives the held
+node rst_x while p1 is high, and the keeper (rst_y back through two series devices a side)
+holds it while p1 is low. When p1 falls, dp1_b rises one inverter delay before dp1_t falls,
+so a keeper clocked by the same two signals as the input path leaves rst_x undriven for
+about 0.1 ns on one of its two levels, and the trapezoidal rule flipped it there once. Each
+keeper half therefore has two clock devices in parallel, on an early and a late copy of p1
+(ph1 and dp1_t for the pull-up, dp1_b and a local inverse of dp1_t for the pull-down). The
+keeper turns on before the input path lets go when p1 falls, and turns off only after the
+input path has taken over when p1 rises, so rst_x is driven at every instant. The keeper's
+data devices are L = 0.5 um, which keeps them weaker than the input path during the short
+overlap, so a new rst_l always wins.
+
+The clocks bench prints how far rst_x moves from its rail while it holds, low through the
+reset and high after the release, across every p1 edge (latch_hold row). Every bench that
+runs clkgen through a reset prints the largest rst from 10 ns after the release to the end
+of the run or conversion (the rst_held rows, at most vdd/10): convert, alternate, offset,
+settle and incm. The loop benches drive rst from bench inverters and leave clkgen's own rst
+unloaded, and startup never releases rst, so they have no such row.
+
+| corner | held low (mV) | held high (mV) | largest, % of vdd |
+|---|---|---|---|
+| tt | 2.7 | 14.4 | 0.80 |
+| slow | 6.3 | 11.1 | 0.65 |
+| fast | 7.4 | 21.7 | 1.15 |
+| slow_cold | 3.4 | 15.3 | 0.89 |
+
+The figures are from `signoff sim signoff/adc.toml clocks` over the four corners (Gear,
+schematic clkgen with the extracted first integrator as its load). The disturbance is the
+clock edges' coupling through the devices' gate overlap, 20 to 100 times smaller than what
+would flip the latch.
+
 ## Ports of the analog core
 
 Supplies vdda and vssa are the last two ports of every subcircuit.
@@ -329,7 +363,7 @@ left the loop benches' operating point and the incm bench unsettled, and the loo
 could not probe the drawn OTA's devices by name. Both were bench problems and are mended.
 No block missed a row at a crossing.
 
-## Simulator tolerances
+## Simulator settings
 
 convert and alternate ran at reltol = 5e-3 in the first landing. We ran convert once with
 ngspice's default tolerances at tt, slow and fast (a copy of the deck without its .options
@@ -346,6 +380,31 @@ A 5 LSB difference is far more than the 1 LSB we allow the simulator, so both be
 at the default tolerances. The time step is limited to 50 ns, not 10 ns: at tt that gave the
 same code (1024) with 12% fewer time points (140k against 158k for a conversion, about 550
 a clock, nearly all at the clock edges).
+
+Every bench that runs clkgen through a reset (convert, alternate, offset, settle, incm and
+clocks) integrates with Gear. We ran one conversion of +0.5 Vref at tt and slow under each
+method at two step limits (`make method`, `crossings/method.toml`). The trapezoidal and
+Gear runs are from commit 1185461, with the first drawing of sc1, and the damped run from
+314b149, with the mirrored one; both had the keeper's data devices at L = 0.15 um. Time points and CPU are for the whole 279.6 us transient, one core each:
+
+| method, step limit | code, tt | code, slow | time points a clock, tt / slow | CPU, tt / slow |
+|---|---|---|---|---|
+| trapezoidal, 50 ns | 1025 | 1024 | 500 / 475 | 1,094 / 1,030 s |
+| trapezoidal, 20 ns | 1024 | 1024 | 523 / 497 | 1,115 / 1,097 s |
+| Gear, 50 ns | 1024 | 1024 | 690 / 661 | 1,401 / 1,294 s |
+| Gear, 20 ns | 1024 | 1024 | 712 / 682 | 1,354 / 1,354 s |
+| trapezoidal damped (xmu = 0.4), 50 ns | 1024 | 1024 | 502 / 481 | 1,144 / 1,098 s |
+
+The codes agree within 1 LSB, and the trapezoidal rule is the cheapest by about a fifth. It
+still cannot be used. With rst watched after its release, incm at tt under the trapezoidal
+rule showed rst high for about 1 ns at p1 of clock 3 of its 1.2 V run: the whole latch loop
+jumped to its other state within one 1 ns time step with nothing driving it, while rst rang
+by a few millivolts from step to step before it. A rst pulse there clears both integrators
+and moved that run's shift to -13.5 LSB. The damped rule (xmu = 0.4) held in that run but
+flipped the latch in settle at slow. Gear held in every run, and its CPU is 1.2 to 1.3 times
+the trapezoidal rule's, so Gear is kept at the 50 ns limit. The rst figures of the first
+eight runs are not given, because their window ran past the last clock into the sequencer's
+own reset.
 
 ## Model
 
@@ -452,6 +511,39 @@ gives 0.5 LSB, and -1% per volt gives 2.2 LSB. The characterised s1 is at most 0
 at every corner. The 192-clock error misses its 1 LSB stretch at every corner. The ideal
 loop already gives 0.95 LSB there once rounded, and the integrator's offset of 0.21 to 0.29
 mV (0.5 to 0.7 LSB) adds to it.
+
+### Systematic offset
+
+The model bench prints the first integrator's systematic offset, vos,1 + qinj,1, from the
+step transient (offset_uv), and the integrator_offset row holds it within 50 uV at every
+corner, because the ideal loop meets the 192-clock stretch only without it. On the
+schematics it is 1 uV, so nearly all of it comes from the drawn cells. We took the leaves
+apart with configurations that extract one of the two and keep the other a schematic
+(`signoff sim CONFIG model --corner tt`, copies of signoff/adc.toml outside the project):
+
+| netlists at tt | vos,1 + qinj,1 | 192-clock error |
+|---|---|---|
+| both schematics | 1.0 uV | 0.82 LSB |
+| first drawing of sc1 extracted, ota1 schematic | 251.1 uV | 1.48 LSB |
+| first drawing of ota1 extracted, sc1 schematic | -2.8 uV | 0.90 LSB |
+| both first drawings extracted | 245.2 uV | 1.46 LSB |
+| mirrored sc1 extracted, ota1 schematic | 54.4 uV | 1.07 LSB |
+| repaired ota1 extracted, sc1 schematic | 4.3 uV | 0.90 LSB |
+| both current drawings extracted | 62.8 uV | 1.04 LSB |
+
+Mirroring sc1 and balancing its clock couplings took away three quarters of the offset. To
+find the rest we edited copies of the mirrored sc1's extracted netlist by hand and ran the
+same bench on them (ota1 schematic). Setting each coupling and its p/n mirror to their mean
+left 54 to 64 uV. Moving every coupling between two signal nets to ground on both sides gave
+-0.2 uV, and moving only the couplings among tp, tn, vgp, vgn, bp and bn gave -0.6 uV, while
+moving those of the clocks, of d and its selectors, of the outputs, or of the CMFB and input
+nets each left 54 to 71 uV. The rest is therefore made by the couplings among the
+integrator's own plates and summing nodes, which are already balanced p to n: vgp to vgn
+17.5 fF, tp to tn 12.0 fF, bp to bn 13.0 fF, tp to vgn and tn to vgp 10.5 fF, tp to vgp and
+tn to vgn 4.9 and 5.0 fF. The nets run side by side, tp, tn, vgp and vgn as one met5 track
+each over every column and bp and bn as met4 tracks in the channels, and we have not split
+the couplings by layer. The row stays open in `signoff/pending`, and the next
+drawing of sc1 spaces or shields those tracks from each other.
 
 ### Noise budget
 

@@ -158,3 +158,68 @@ power_mw, as design review C4 expects). The cmfb start from the operating point 
 off at slow_cold (0.39 V high) and decays by a factor of e in about two clocks. The step
 transient now runs 16 reset clocks; the model bench at slow_cold then gives inl 0.126 LSB,
 noise 13.0 uV and err192 1.38 LSB, and its common-mode check passes.
+
+## Reset latch flipped by the trapezoidal rule in incm and by its damped form in settle
+
+Once every bench printed rst after its release, incm at tt showed rst high for about 1 ns at
+p1 of clock 3 in its 1.2 V run, which cleared both integrators and moved that run's shift to
+-13.5 LSB. The latch had just been redrawn so that it is driven at every instant. In the
+saved waveforms the whole latch loop (rst_x, rst_y and rst) sits at its other state one 1 ns
+time step after a quiet point, with nothing but the first millivolts of a p1 edge in
+between, while rst had been ringing by a few millivolts from step to step. It is the
+trapezoidal rule's ringing pushing a bistable loop over, and the same deck under Gear holds.
+Damping the rule (xmu = 0.4) held in incm but flipped the latch in settle at slow. Every
+bench that runs clkgen through a reset now integrates with Gear, and the latch's keeper data
+devices were lengthened to L = 0.5 um so that the input path wins the short overlap of the
+two clock pairs.
+
+## rst watched past the end of the conversion
+
+The first rst watch in convert and alternate ran to 279.5 us and 537.5 us and read 100% of
+vdd in every run: the sequencer raises rst_l after the last clock and clkgen passes it at
+the next p1, about 20 ns after the done edge. The windows now end at the clock edge of the
+last conversion clock, 279 us and 537 us.
+
+## Magic lost a cell placed on an identical one
+
+The first redrawing of ota1's top-source row placed its two halves as copies of one cell at
+the same point before moving them into place, and Magic dropped the second instance, so the
+east half of the top sources vanished. Each half is now placed apart and then moved.
+
+## licon.2 at a cascode's ring sides
+
+XM2 in the middle of the PMOS cascode row has no bottom gate contacts, so its guard ring was
+shorter than its neighbours' and their side contacts did not line up. XM2 is drawn without
+side contacts and shares its neighbours'.
+
+## A layout proc named switch
+
+A helper proc in the sc1 script called `switch` replaced Tcl's own command inside Magic, and
+the run stopped with "can't use empty string as operand". The layout scripts share one
+interpreter with Magic, so helpers now carry names that no Tcl or Magic command uses.
+
+## Clock risers through the switch bank
+
+The first mirrored sc1 brought p1b, p2b and rstb up through the middle of the switch bank,
+over the top-plate and summing tracks and the tp/tn stubs. The couplings were balanced but
+110 to 200 aF each, and risers 2.6 um from the first column's vgp track gave p1b 110 aF more
+into vgp than into vgn. The feeds now run west under the grounded sheet and drop on risers
+12 um clear of the array, where only the CMFB tracks lie.
+
+## End devices of the pfet row coupled p2b into vgn
+
+vgn's track is one below the top of the bank's source/drain channel, and the vbcm track above
+it did not reach the row ends, so each end device coupled about 7 aF from p2b into vgn (14.5
+aF between vgn and vgp). vbcm now runs under the whole row.
+
+## cmfb shorted to outp in LVS
+
+cmfb's jog down to its pin ended in a via pad that touched outp's met2 run at outp's pin
+height. cmfb now jogs first, westmost.
+
+## A port label in the wrong place
+
+Magic's findlabel left the box where it was when it did not find a label, so a port would
+have been labelled at the previous one's place. The script now sets the box to a sentinel
+first and stops if it has not moved. signoff also refused labels of integ1 that lay only on
+the leaves' metal, so each label in the top cell has a small pad of the same metal.

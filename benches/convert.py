@@ -85,7 +85,7 @@ def corner_deck(template, header, netlist, overrides, folder):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
 
 
-def integration(text, method, step, xmu=None):
+def integration(text, method, step, xmu=None, trtol=None):
     """The deck with its integration method, trapezoidal damping and .tran step limit set.
 
     The deck's own .tran line must be the plain form TSTEP TSTOP TSTART TMAX.
@@ -103,9 +103,11 @@ def integration(text, method, step, xmu=None):
     if method:
         lines = [line for line in lines if not re.match(r"\s*\.options\s+method\s*=", line, re.IGNORECASE)]
         lines.insert(lines.index(" ".join(fields)), f".options method={method}")
-    if xmu is not None:
-        lines = [line for line in lines if not re.match(r"\s*\.options\s+xmu\s*=", line, re.IGNORECASE)]
-        lines.insert(lines.index(" ".join(fields)), f".options xmu={xmu}")
+    for name, value in (("xmu", xmu), ("trtol", trtol)):
+        if value is None:
+            continue
+        lines = [line for line in lines if not re.match(rf"\s*\.options\s+{name}\s*=", line, re.IGNORECASE)]
+        lines.insert(lines.index(" ".join(fields)), f".options {name}={value}")
     return "\n".join(lines) + "\n"
 
 
@@ -151,6 +153,8 @@ def arguments():
     parser.add_argument("--step", help="the .tran step limit in place of the deck's own, such as 20n")
     parser.add_argument("--xmu", type=float,
                         help="trapezoidal damping in place of the deck's own (0.5 is the plain rule)")
+    parser.add_argument("--trtol", type=float,
+                        help="truncation error tolerance factor in place of the deck's own (7 is ngspice's)")
     parser.add_argument("--transistors-only", action="store_true",
                         help="skip the model, for comparing integration settings")
     return parser.parse_args()
@@ -171,8 +175,8 @@ def main():
         template = DECK.read_text()
         target = float(os.environ.get("SIGNOFF_UIN") or deck_default(template, "uin"))
         deck = corner_deck(template, header, netlist, overrides, folder)
-        if options.method or options.step or options.xmu is not None:
-            deck = integration(deck, options.method, options.step, options.xmu)
+        if options.method or options.step or options.xmu is not None or options.trtol is not None:
+            deck = integration(deck, options.method, options.step, options.xmu, options.trtol)
         (folder / "convert.sp").write_text(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         run(["stdbuf", "-oL", "ngspice", "-b", "convert.sp"], folder / "convert.log", folder)

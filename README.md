@@ -120,8 +120,10 @@ make sim     # one conversion of +0.5 Vref at typical on transistors; prints the
 make test    # what CI runs: logic benches, unit tests, the layout, then signoff run on both configurations
 ```
 
-`make layout` draws the first integrator into build/layout, `make pictures` redraws the
-layout pictures in doc/, `make datasheet` redraws the datasheet's curves from a finished
+`make layout` draws the first integrator's two cells and their assembly integ1 into
+build/layout, `make pictures` redraws the layout pictures in doc/, `make method` converts
++0.5 Vref at tt and slow under each integration method (recorded in the design notes,
+outside CI, about 25 minutes of one core a run), `make datasheet` redraws the datasheet's curves from a finished
 `signoff run`, and `make crossings` runs the crossings and the common-mode ends
 (outside CI; its one whole run took 76 minutes and 4.7 core-hours of CPU on 8 cores, with the
 settle, loop and incm benches still at their earlier 20 to 25 us lengths, so it now costs a
@@ -163,7 +165,7 @@ time for its faults check):
 | `flow/` | the OpenROAD flow of adc_digital on sky130hd: its settings, SDC, timing script and the figures it prints |
 | `benches/` | ngspice decks, one for each bench of `signoff/adc.toml`; `codes.py`, which reads the code words that a deck writes; the convert, logic and characterisation commands |
 | `signoff/` | the two configurations (the converter, and the drawn first integrator alone), the locked limits and the pending list |
-| `layout/` | the Magic script that draws ota1 and sc1, and the script that draws their pictures |
-| `crossings/` | configurations for `make crossings`, kept out of signoff/ because CI runs every configuration there |
-| `tests/` | Icarus benches of the logic (`tests/rtl`), unit tests of `codes.py` and their inputs (`tests/cases`), and the planted faults (`tests/faults`) |
+| `layout/` | the Magic scripts that draw ota1 and sc1 (one a cell, with shared helpers) and abut them in integ1, the clock-coupling check of the extracted integrator, and the script that draws the pictures |
+| `crossings/` | configurations for `make crossings`, `make model-sweep` and `make method`, kept out of signoff/ because CI runs every configuration there |
+| `tests/` | Icarus benches of the logic (`tests/rtl`), unit tests of the Python scripts and their inputs (`tests/cases`), and the planted faults (`tests/faults`) |
 | `doc/` | the datasheet and its curves (drawn by `doc/plots.py`), the design notes, the design review table and the design failures |

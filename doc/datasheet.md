@@ -243,31 +243,33 @@ core has no power-down input and draws its current whenever it is supplied, in i
 
 ## Area
 
-Only the first integrator is drawn. Its two cells are clean in the kit's KLayout DRC deck and
-Magic's full rules and match their schematics in LVS (CI 0dfc38f, `signoff run
-signoff/integ1.toml`). The sizes below are the areas that run reports, and they match the
-bounding boxes of the GDS files that `make layout` draws at this commit.
+Only the first integrator is drawn, as the cell integ1 that abuts its two leaves ota1 and sc1
+with no wire of its own. All three are clean in the kit's KLayout DRC deck and Magic's full
+rules and match their schematics in LVS (CI CIRUN, `signoff run signoff/integ1.toml`). The
+sizes below are the areas that run reports, and they match the bounding boxes of the GDS
+files that `make layout` draws at this commit.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,186 fF |
-| sc1 | 145.4 x 147.0 um | 21,374 um2 | 902 fF |
+| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,234 fF |
+| sc1 | 163.9 x 154.0 um | 25,245 um2 | 1,019 fF |
+| integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,252 fF |
 
 The other six blocks are schematics, so the area of the whole core is not known yet. The
 logic, routed by the OpenROAD flow in CI 0dfc38f, has 7,383 um2 of standard cells at 47%
 utilization on a 131.1 um square die (about 17,190 um2).
 
-![ota1](ota1.png)
+![integ1](integ1.png)
 
-ota1 is built in rows. From the top they hold the top sources, the PMOS cascodes, the tail, the
-input pair (ABBA with end dummies, in an n-well of its own), the NMOS cascodes and two rows of
-common-centroid folding sinks. The inputs, outputs and cmfb leave on the west edge towards sc1.
+ota1 (east) is built in rows. From the top they hold the top sources with the reference diode
+among them, the PMOS cascodes, the tail, the input pair (ABBA with end dummies, in an n-well
+of its own inside a p+ ring), the NMOS cascodes and two rows of common-centroid folding sinks.
+The inputs, outputs and cmfb leave on the west edge into sc1.
 
-![sc1](sc1.png)
-
-sc1 is a 6 x 6 array of 0.5 pF MIM units, with Cs1 as a cross-coupled quad at the centre, Ci1
-around it and a ring of dummies. The switches sit under the array and the input and reference
-gates on its west side.
+sc1 (west) is a 6 x 6 array of 0.5 pF MIM units, with Cs1 as a cross-coupled quad at the
+centre, Ci1 around it and a ring of dummies, and its east half is the mirror of its west half.
+The switches sit under the array with their clock feeds under a grounded sheet, and the input
+and reference gates on its west side.
 
 ## Curves
 

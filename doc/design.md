@@ -221,9 +221,9 @@ below are from that run, on the extracted layout.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,186 fF |
+| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,234 fF |
 | sc1 | 163.9 x 154.0 um | 25,245 um2 | 1,019 fF |
-| integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,204 fF |
+| integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,252 fF |
 
 ![ota1](ota1.png)
 

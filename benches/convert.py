@@ -85,8 +85,10 @@ def corner_deck(template, header, netlist, overrides, folder):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
 
 
-def integration(text, method, step, xmu=None, trtol=None):
-    """The deck with its integration method, trapezoidal damping and .tran step limit set.
+def integration(text, method, step, settings=()):
+    """The deck with its integration method, .tran step limit and other .options set.
+
+    settings holds (NAME, VALUE) pairs such as ("xmu", "0.4"), each replacing the deck's own.
 
     The deck's own .tran line must be the plain form TSTEP TSTOP TSTART TMAX.
     """
@@ -103,9 +105,7 @@ def integration(text, method, step, xmu=None, trtol=None):
     if method:
         lines = [line for line in lines if not re.match(r"\s*\.options\s+method\s*=", line, re.IGNORECASE)]
         lines.insert(lines.index(" ".join(fields)), f".options method={method}")
-    for name, value in (("xmu", xmu), ("trtol", trtol)):
-        if value is None:
-            continue
+    for name, value in settings:
         lines = [line for line in lines if not re.match(rf"\s*\.options\s+{name}\s*=", line, re.IGNORECASE)]
         lines.insert(lines.index(" ".join(fields)), f".options {name}={value}")
     return "\n".join(lines) + "\n"
@@ -151,10 +151,8 @@ def arguments():
     parser.add_argument("--method", choices=["trap", "gear"],
                         help="integration method in place of the deck's own")
     parser.add_argument("--step", help="the .tran step limit in place of the deck's own, such as 20n")
-    parser.add_argument("--xmu", type=float,
-                        help="trapezoidal damping in place of the deck's own (0.5 is the plain rule)")
-    parser.add_argument("--trtol", type=float,
-                        help="truncation error tolerance factor in place of the deck's own (7 is ngspice's)")
+    parser.add_argument("--option", action="append", default=[], metavar="NAME=VALUE",
+                        help="an ngspice option in place of the deck's own, such as xmu=0.4")
     parser.add_argument("--transistors-only", action="store_true",
                         help="skip the model, for comparing integration settings")
     return parser.parse_args()
@@ -175,8 +173,14 @@ def main():
         template = DECK.read_text()
         target = float(os.environ.get("SIGNOFF_UIN") or deck_default(template, "uin"))
         deck = corner_deck(template, header, netlist, overrides, folder)
-        if options.method or options.step or options.xmu is not None or options.trtol is not None:
-            deck = integration(deck, options.method, options.step, options.xmu, options.trtol)
+        settings = []
+        for option in options.option:
+            name, _, value = option.partition("=")
+            if not re.fullmatch(r"[a-z]\w*", name) or not value:
+                raise Failure(f"--option takes NAME=VALUE, not {option}")
+            settings.append((name, value))
+        if options.method or options.step or settings:
+            deck = integration(deck, options.method, options.step, settings)
         (folder / "convert.sp").write_text(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         run(["stdbuf", "-oL", "ngspice", "-b", "convert.sp"], folder / "convert.log", folder)
@@ -192,33 +196,29 @@ def main():
         if not found:
             raise Failure("the conversion gave no code")
         transistor_code = found[0]
-        if options.transistors_only:
-            print(f"code = {transistor_code}")
-            print(f"err_lsb = {codes.number(transistor_code - 2048 * target)}")
-            print(f"cpu_s = {cpu:.1f}")
-            for name in RECORDS:
-                print(f"{name} = {codes.number(records[name])}")
-            return 0
 
         # model at the same corner, from its own characterisation
-        model_file = folder / "model_code.txt"
-        run(
-            [sys.executable, str(ROOT / "model" / "model_bench.py"), "code",
-             "--input", repr(target), "--out", str(model_file)],
-            folder / "model.log", folder,
-        )
-        try:
-            model_code = int(model_file.read_text().split()[0])
-        except (OSError, IndexError, ValueError):
-            raise Failure(f"{model_file} holds no code")
+        model_code = None
+        if not options.transistors_only:
+            model_file = folder / "model_code.txt"
+            run(
+                [sys.executable, str(ROOT / "model" / "model_bench.py"), "code",
+                 "--input", repr(target), "--out", str(model_file)],
+                folder / "model.log", folder,
+            )
+            try:
+                model_code = int(model_file.read_text().split()[0])
+            except (OSError, IndexError, ValueError):
+                raise Failure(f"{model_file} holds no code")
     except (Failure, codes.Failure, OSError, ValueError) as failure:
         print(f"convert.py: {failure}", file=sys.stderr)
         return 1
 
     print(f"code = {transistor_code}")
-    print(f"model_code = {model_code}")
     print(f"err_lsb = {codes.number(transistor_code - 2048 * target)}")
-    print(f"model_diff_lsb = {model_code - transistor_code}")
+    if model_code is not None:
+        print(f"model_code = {model_code}")
+        print(f"model_diff_lsb = {model_code - transistor_code}")
     print(f"cpu_s = {cpu:.1f}")
     for name in RECORDS:
         print(f"{name} = {codes.number(records[name])}")

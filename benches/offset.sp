@@ -13,8 +13,8 @@ Rrefn refn_s refn 10
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
 
-* reset until the 15 us edge, then clock 0 starts; no strobe
-Vrstl rst_l 0 pwl(0 {vdd} 15.003u {vdd} 15.004u 0)
+* reset until the 8 us edge, then clock 0 starts; no strobe
+Vrstl rst_l 0 pwl(0 {vdd} 8.003u {vdd} 8.004u 0)
 Ven en_l 0 0
 
 * zero input, 1 kohm a leg
@@ -25,8 +25,8 @@ Rinn inn_s vinn 1k
 
 * d = +1, -1, +1, ... from clock 0, changing 10 ns after each strobe time, through copies of
 * the comparator's output inverters
-Vdn dn 0 pulse(0 {vdd} 16.51u 1n 1n 999n 2u)
-Vdbn dbn 0 pulse({vdd} 0 16.51u 1n 1n 999n 2u)
+Vdn dn 0 pulse(0 {vdd} 9.51u 1n 1n 999n 2u)
+Vdbn dbn 0 pulse({vdd} 0 9.51u 1n 1n 999n 2u)
 Xdd dn d vdd 0 dbit
 Xddb dbn db vdd 0 dbit
 
@@ -42,7 +42,7 @@ Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
 * Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
 .options method=gear
-.tran 2n 31.4u 0 10n
+.tran 2n 24.4u 0 10n
 .save v(o1p) v(o1n) v(vdd) v(rst)
 
 .control
@@ -50,8 +50,8 @@ run
 let v1 = v(o1p) - v(o1n)
 
 * V1 in p1 of clock 0 and of clock 16; sixteen alternating bits cancel the references
-meas tran v1_first find v1 at=15.3u
-meas tran v1_last find v1 at=31.3u
+meas tran v1_first find v1 at=8.3u
+meas tran v1_last find v1 at=24.3u
 let vos_mv = 1000*(v1_last - v1_first)*3/16
 let v1_first_mv = 1000*v1_first
 echo "v1_first_mv = $&v1_first_mv"
@@ -62,7 +62,7 @@ meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 meas tran t_release when v(rst)=$&half fall=1
 let t_watch = t_release + 10n
-meas tran rst_peak max v(rst) from=$&t_watch to=31.4u
+meas tran rst_peak max v(rst) from=$&t_watch to=24.4u
 let rst_peak_pct = 100*rst_peak/vsup
 echo "rst_peak_pct = $&rst_peak_pct"
 .endc

@@ -104,10 +104,10 @@ def test_integration_replaces_the_decks_own_method():
 
 
 def test_integration_sets_trapezoidal_damping():
-    deck = convert.integration("t\n.tran 2n 1u 0 50n\n", "trap", None, 0.4)
+    deck = convert.integration("t\n.tran 2n 1u 0 50n\n", "trap", None, [("xmu", "0.4")])
     assert deck.splitlines()[1:] == [".options method=trap", ".options xmu=0.4", ".tran 2n 1u 0 50n"]
 
 
 def test_integration_sets_truncation_tolerance():
-    deck = convert.integration("t\n.options trtol=9\n.tran 2n 1u 0 50n\n", None, None, None, 14)
+    deck = convert.integration("t\n.options trtol=9\n.tran 2n 1u 0 50n\n", None, None, [("trtol", "14")])
     assert deck.splitlines()[1:] == [".options trtol=14", ".tran 2n 1u 0 50n"]

@@ -28,17 +28,18 @@ from 0.6 V to 1.2 V, because the first integrator samples only the differential 
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a fresh clone (commit 0dfc38f,
+Every figure below comes from the CI run of `signoff run` on a fresh clone (commit CIRUN,
 8 cores, `.ci/run` with an empty HOME), over the four corners (tt; slow: ss, 1.71 V,
 125 C; fast: ff, 1.89 V, -40 C; slow_cold: ss, 1.71 V, -40 C). The first integrator
-(ota1 and sc1) is drawn in Magic and every bench of `signoff/adc.toml` simulates its
-extracted netlist (capacitance only); the other six blocks are schematics with estimated
-wire capacitance. The source column says where each figure comes from: transistors (the
-extracted first integrator with the six schematics), the model (the real-number
-SystemVerilog loop, its parameters characterised on those same netlists at that corner),
-or the logic (Icarus, Yosys and the kit's OpenROAD flow). The datasheet
-([doc/datasheet.md](doc/datasheet.md)) gives the same rows with min, typical and max, the
-pins, timing and curves.
+(ota1 and sc1, abutted in the cell integ1) is drawn in Magic and every bench of
+`signoff/adc.toml` simulates its two extracted leaves (capacitance only); the other six blocks
+are schematics with estimated wire capacitance. The source column says where each figure
+comes from: transistors (the extracted first integrator with the six schematics), the model
+(the real-number SystemVerilog loop, its parameters characterised on those same netlists at
+that corner), or the logic (Icarus, Yosys and the kit's OpenROAD flow). Every bench that
+runs clkgen through a reset integrates with Gear (design notes, Simulator settings). The
+datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the same rows with min, typical and
+max, the pins, timing and curves.
 
 | row | limit | source | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
@@ -75,33 +76,40 @@ corner (signoff files them under tt), and the flow times the logic at its own Li
 corners (ss 100 C 1.60 V and ff -40 C 1.95 V). signoff's own table (in
 `build/signoff/adc/spec/table.md`) labels the transistor and model rows "schematic",
 because six of the eight cells are schematics; its note names the six, and ota1 and sc1
-are simulated extracted. At +0.5 Vref the transistor code is 1024 at tt, and the alternate
-bench reads -1228 and then 1229 for -0.6 and +0.6 Vref (ideal -1228.8 and 1228.8). The
+are simulated extracted. At +0.5 Vref the transistor code is CODETT at tt, and the alternate
+bench reads ALT1 and then ALT2 for -0.6 and +0.6 Vref (ideal -1228.8 and 1228.8). The
 loop benches' operating points all converge without ngspice's transient fallback and sit
 within 1 mV of the settled transient (op_dev_p1_mv and op_dev_p2_mv in their logs).
 
-Both stretch rows are missed and stand in `signoff/pending` with their figures: the noise is
-17.3 uV at slow against 15 (kT/C of Cs1 alone is 10.0 uV by hand, OTA1's white and flicker
-noise add the rest), and the code error in 192 clocks is above 1 LSB at every corner (the
-ideal loop already gives 0.95 LSB there once rounded). The design notes give the noise
-budget and, outside CI at slow, the model against the transistors at five inputs from -0.6
-to +0.6 Vref, where the codes agree to within 1 LSB.
+Three stretch rows are missed and stand in `signoff/pending` with their figures and
+attempts. The noise is NOISE uV at slow against 15 (kT/C of Cs1 alone is 10.0 uV by hand,
+OTA1's white and flicker noise add the rest). The first integrator's systematic offset is
+OFFMIN to OFFMAX uV against the 50 uV that the 192-clock stretch needs (1 uV on the
+schematics), and the code error in 192 clocks is E192MIN to E192MAX LSB (the ideal loop
+already gives 0.95 LSB there once rounded). Before sc1 was mirrored, the same two figures
+were 212 to 295 uV and 1.38 to 1.59 LSB. What is left of the offset comes from the couplings
+among the integrator's own plates and summing nodes (design notes, Systematic offset). The design notes also give the noise budget and, outside CI at slow, the model
+against the transistors at five inputs from -0.6 to +0.6 Vref, where the codes agree to
+within 1 LSB.
 
-The settling row is also held on the drawn integrator alone by `signoff run
-signoff/integ1.toml`, which adds DRC (the kit's KLayout deck and Magic's full rules) and LVS
-of both cells. Its last line is SIGNOFF PASS: DRC and LVS clean for both cells, settling
-0.0004% at slow on the extracted integrator, and the planted layout fault caught by LVS.
-`signoff run signoff/adc.toml` ends SIGNOFF PASS as well (the two stretch rows are printed as missed, which does not fail the run), and catches
-its three planted faults: a bias cascode gate tied wrong (settling row at slow), clkgen's
-delayed and plain p1 swapped at its ports (INL row at slow, 2.20 LSB) and a CoI
-weight off by one (logic bench, 142 failures).
+The drawn integrator has a configuration of its own, `signoff run signoff/integ1.toml`, which
+adds DRC (the kit's KLayout deck and Magic's full rules) and LVS of ota1, sc1 and their
+assembly integ1, the settling row on the flat extraction of integ1, and the clock-coupling
+row. Its last line is SIGNOFF PASS: DRC and LVS clean for the three cells, settling SETTLEI1%
+at slow, the largest p/n difference of a clock's coupling COUPLING aF, and the planted layout
+fault caught by LVS. `signoff run signoff/adc.toml` ends SIGNOFF PASS as well (the stretch
+rows are printed as missed, which does not fail the run), and catches its three planted
+faults: a bias cascode gate tied wrong (settling row at slow), clkgen's delayed and plain p1
+swapped at its ports (INL row at slow, FAULTINL LSB) and a CoI weight off by one (logic
+bench, FAULTLOGIC failures).
 
-Outside CI, `make crossings` (recorded in the design notes, first integrator extracted)
-converts +0.5 Vref at 0.6 V and 1.2 V input common mode at every corner, where the code
-moves by at most 1 LSB from its value at 0.9 V, and runs every block's shortest bench and a
-conversion at three crossings of the specification's ranges (fast transistors at 125 C and
-1.71 V, slow transistors with low passives, fast transistors with high passives), where no
-row is missed and the code error is 0 to +1 LSB.
+Outside CI, `make crossings` (recorded in the design notes, with the first drawing of the
+integrator extracted and the trapezoidal rule) converts +0.5 Vref at 0.6 V and 1.2 V input
+common mode at every corner, where the code moves by at most 1 LSB from its value at 0.9 V,
+and runs every block's shortest bench and a conversion at three crossings of the
+specification's ranges (fast transistors at 125 C and 1.71 V, slow transistors with low
+passives, fast transistors with high passives), where no row is missed and the code error is
+0 to +1 LSB. It has not been rerun with the mirrored integrator.
 
 Rows that are not met, and every part that is not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints.

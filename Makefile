@@ -68,9 +68,9 @@ model-sweep: cosim layout model
 	signoff sim crossings/model_sweep.toml sweep -j 4 --out build/signoff/model_sweep \
 		| tee build/crossings/model_sweep.txt
 
-# Outside CI: one conversion at typical and slow under the trapezoidal rule and Gear, each at
-# 50 and 20 ns step limits (about 25 minutes of one core each)
-METHOD_RUNS := trap50 trap20 gear50 gear20 damped50
+# Outside CI: one conversion at typical and slow under the trapezoidal rule, its damped form and
+# Gear, at 50 and 20 ns step limits and two truncation tolerances (about 25 minutes of one core each)
+METHOD_RUNS := trap50 trap20 gear50 gear20 damped50 gear50_trtol14 gear50_trtol28
 
 method: cosim layout
 	@mkdir -p build/crossings

@@ -211,9 +211,10 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        step limit, clkgen's reset latch flipped when p1 fell in clock 3 and cleared both
        integrators in the middle of the steps.
      - moderate
-     - The step deck runs with Gear. The latch's float is mended (L1), and every bench that
-       runs clkgen through a reset now integrates with Gear (L5), after conversions at tt
-       and slow under both rules at 50 and 20 ns step limits gave codes within 1 LSB.
+     - The step deck runs with Gear. The latch's float is mended (L1), offset, settle, incm
+       and clocks integrate with Gear (L5), and convert and alternate, whose conversions at
+       tt and slow gave codes within 1 LSB under both rules at 50 and 20 ns step limits,
+       keep the trapezoidal rule with their rst rows watching the latch.
      - step deck's rst check; the rst_held rows; the method runs in the design notes
        (Simulator settings).
    * - L1
@@ -260,10 +261,12 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        to its other state within one 1 ns step at p1 of clock 3, although it is driven at
        every instant; the damped rule (xmu = 0.4) did the same in settle at slow.
      - moderate
-     - Every bench that runs clkgen through a reset integrates with Gear, at 1.2 to 1.3
-       times the CPU of the trapezoidal rule. incm runs its three common modes in one
-       transient to pay for it.
-     - rst_held rows; the method runs in the design notes.
+     - offset, settle, incm and clocks integrate with Gear, and incm runs its three common
+       modes in one transient to pay for it. In convert and alternate Gear costs a quarter
+       more CPU, which took CI to 4.07 core-hours, so they keep the trapezoidal rule; their
+       rst rows show a flip, and a run that holds on a netlist holds on every rerun of it.
+     - rst_held rows, each bench's method in the design notes (Simulator settings);
+       *open observation*: convert and alternate on the trapezoidal rule.
    * - L6
      - ota1's fold nodes saw 7.6 and 16.6 fF to vssa from an unmirrored rail order, the
        cascode rows had no end dummies, the reference diode sat at one end of its row, and

@@ -117,45 +117,53 @@ or under min or max where the limit is one-sided. The source column says what wa
 
 The runs are:
 
-- **CI 0dfc38f**: `signoff run signoff/adc.toml` in CI on a fresh clone at commit 0dfc38f,
-  recorded in the README (Results). That run ended SIGNOFF PASS: every row met, the two stretch rows printed as missed, and all three planted faults caught. The settling row was also
-  met in the same CI run of `signoff run signoff/integ1.toml` on the drawn integrator alone
-  (0.0004% at slow), which ended SIGNOFF PASS.
+- **CI 9b2a047**: `signoff run signoff/adc.toml` in CI on a fresh clone at commit 9b2a047,
+  recorded in the README (Results). That run ended SIGNOFF PASS: every row met, the three
+  stretch rows printed as missed, and all three planted faults caught. The same CI run of
+  `signoff run signoff/integ1.toml` on the drawn integrator alone (settling 0.00006% at slow
+  on the flat extraction of integ1, clock coupling 1.3 aF) ended SIGNOFF PASS.
 
 | figure (signoff row) | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| code error at +0.5 Vref (code_error) | 256 clocks, untrimmed, nominal devices | 0 | 0 | +1 | LSB | within +-12 | extracted | CI 0dfc38f |
-| second of two conversions, -0.6 then +0.6 Vref (reset_memory) | tt | | +0.2 | | LSB | within +-12 | extracted | CI 0dfc38f |
-| analog supply power, master bias included (power) | tt, 1.8 V, 1 MHz | | 0.296 | | mW | at most 0.7 | extracted | CI 0dfc38f |
-| first-integrator input offset, mean -+ 3 sigma (offset) | tt, 20 mismatch seeds | -2.23 | | +2.08 | mV | within +-5 | extracted | CI 0dfc38f |
-| V1 at the start of clock 0 (reset_start) | tt, each of 20 mismatch seeds | -2.56 | | +1.32 | mV | within +-20 | extracted | CI 0dfc38f |
-| OTA1 phase margin (pm_ota1) | | 72.0 | 74.6 | 76.0 | deg | at least 55 | extracted | CI 0dfc38f |
-| OTA1 common-mode phase margin (cm_pm_ota1) | | 79.8 | 81.0 | 81.3 | deg | at least 45 | extracted | CI 0dfc38f |
-| OTA2 phase margin (pm_ota2) | | 72.3 | 75.0 | 76.9 | deg | at least 55 | schematic | CI 0dfc38f |
-| OTA2 common-mode phase margin (cm_pm_ota2) | | 73.8 | 74.1 | 74.5 | deg | at least 45 | schematic | CI 0dfc38f |
-| first-integrator settling error 400 ns into p2, largest step (settling) | slow | | | 0.0004 | % | at most 0.02 | extracted | CI 0dfc38f |
-| output common-mode error 20 us after a 1 us supply ramp (startup) | | 1.1 | 1.3 | 2.7 | mV | at most 50 | extracted | CI 0dfc38f |
-| input-referred shift at 0.6 V input common mode (input_cm_low) | against 0.9 V, +0.5 Vref | +0.52 | +0.54 | +0.79 | LSB | within +-1 | extracted | CI 0dfc38f |
-| input-referred shift at 1.2 V input common mode (input_cm_high) | against 0.9 V, +0.5 Vref | -0.61 | -0.61 | -0.43 | LSB | within +-1 | extracted | CI 0dfc38f |
-| non-overlap of the phases (nonoverlap) | | 5.8 | 7.9 | 11.6 | ns | at least 5 | extracted | CI 0dfc38f |
-| strobe to the end of p1 (strobe_margin) | | 14.6 | 20.7 | 31.4 | ns | at least 10 | extracted | CI 0dfc38f |
-| rst falling after the last reset p2d (reset_release) | | 6.2 | 8.3 | 12.0 | ns | at least 2 | extracted | CI 0dfc38f |
-| model code minus transistor code at +0.5 Vref (model_agreement) | | 0 | +1 | +1 | LSB | within +-4 | model and extracted | CI 0dfc38f |
-| INL over +-0.66 Vref (inl) | slow |  |  | 0.11 | LSB | at most 1 | model | CI 0dfc38f |
-| input-referred noise per conversion (noise) | slow (125 C) |  |  | 17.3 | uV rms | at most 40 | model estimate | CI 0dfc38f |
-| input-referred noise per conversion (noise_stretch) | slow (125 C), stretch |  |  | 17.3 (missed) | uV rms | at most 15 | model estimate | CI 0dfc38f |
-| largest code error over +-0.66 Vref in 192 clocks (clocks192_stretch) | stretch | 1.38 | 1.46 | 1.59 (missed) | LSB | at most 1 | model | CI 0dfc38f |
-| random inputs checked against the model (logic_cases) | | 71 |  |  | inputs | at least 64 | logic | CI 0dfc38f |
-| codes that differ from the model (logic_failures) | |  |  | 0 | codes | at most 0 | logic | CI 0dfc38f |
-| unknown output bits after reset (logic_reset) | Icarus |  |  | 0 | bits | at most 0 | logic | CI 0dfc38f |
-| worst setup slack, slow corner (setup_slow) | routed, 5% derate | 388.70 |  |  | ns | at least 0 | logic | CI 0dfc38f |
-| worst setup slack, fast corner (setup_fast) | routed, 5% derate | 396.55 |  |  | ns | at least 0 | logic | CI 0dfc38f |
-| worst hold slack, slow corner (hold_slow) | routed, 5% derate | 0.787 |  |  | ns | at least 0 | logic | CI 0dfc38f |
-| worst hold slack, fast corner (hold_fast) | routed, 5% derate | 0.246 |  |  | ns | at least 0 | logic | CI 0dfc38f |
-| violations left by the detailed router (route_violations) | |  |  | 0 | | at most 0 | logic | CI 0dfc38f |
+| code error at +0.5 Vref (code_error) | 256 clocks, untrimmed, nominal devices | 0 | 0 | 0 | LSB | within +-12 | extracted | CI 9b2a047 |
+| second of two conversions, -0.6 then +0.6 Vref (reset_memory) | tt |  | +0.2 |  | LSB | within +-12 | extracted | CI 9b2a047 |
+| analog supply power, master bias included (power) | tt, 1.8 V, 1 MHz |  | 0.296 |  | mW | at most 0.7 | extracted | CI 9b2a047 |
+| first-integrator input offset, mean -+ 3 sigma (offset) | tt, 20 mismatch seeds | -1.79 |  | +2.14 | mV | within +-5 | extracted | CI 9b2a047 |
+| V1 at the start of clock 0 (reset_start) | tt, each of 20 mismatch seeds | -1.71 |  | +1.71 | mV | within +-20 | extracted | CI 9b2a047 |
+| OTA1 phase margin (pm_ota1) |  | 72.2 | 74.8 | 76.1 | deg | at least 55 | extracted | CI 9b2a047 |
+| OTA1 common-mode phase margin (cm_pm_ota1) |  | 80.0 | 81.3 | 81.6 | deg | at least 45 | extracted | CI 9b2a047 |
+| OTA2 phase margin (pm_ota2) |  | 72.3 | 75.0 | 76.9 | deg | at least 55 | schematic | CI 9b2a047 |
+| OTA2 common-mode phase margin (cm_pm_ota2) |  | 73.8 | 74.1 | 74.5 | deg | at least 45 | schematic | CI 9b2a047 |
+| first-integrator settling error 400 ns into p2, largest step (settling) | slow |  |  | 0.00006 | % | at most 0.02 | extracted | CI 9b2a047 |
+| output common-mode error 20 us after a 1 us supply ramp (startup) |  | 1.0 | 1.0 | 2.8 | mV | at most 50 | extracted | CI 9b2a047 |
+| input-referred shift at 0.6 V input common mode (input_cm_low) | against 0.9 V, +0.5 Vref | -0.15 | -0.02 | -0.02 | LSB | within +-0.5 | extracted | CI 9b2a047 |
+| input-referred shift at 1.2 V input common mode (input_cm_high) | against 0.9 V, +0.5 Vref | +0.05 | +0.12 | +0.12 | LSB | within +-0.5 | extracted | CI 9b2a047 |
+| non-overlap of the phases (nonoverlap) |  | 5.7 | 7.8 | 11.6 | ns | at least 5 | extracted | CI 9b2a047 |
+| strobe to the end of p1 (strobe_margin) |  | 14.6 | 21.0 | 30.9 | ns | at least 10 | extracted | CI 9b2a047 |
+| rst falling after the last reset p2d (reset_release) |  | 6.2 | 8.0 | 12.7 | ns | at least 2 | extracted | CI 9b2a047 |
+| reset latch node off its rail while it holds (latch_hold) |  | 0.65 | 0.80 | 1.15 | % of vdd | at most 10 | extracted | CI 9b2a047 |
+| largest rst after its release in a conversion (rst_held_convert) |  | 0.55 | 0.73 | 0.91 | % of vdd | at most 10 | extracted | CI 9b2a047 |
+| largest rst after each release, two conversions (rst_held_alternate) | tt |  | 0.73 |  | % of vdd | at most 10 | extracted | CI 9b2a047 |
+| largest rst after its release (rst_held_offset) | tt, each of 20 mismatch seeds | 0.51 |  | 0.82 | % of vdd | at most 10 | extracted | CI 9b2a047 |
+| largest rst after its release (rst_held_settle) | slow |  |  | 0.47 | % of vdd | at most 10 | extracted | CI 9b2a047 |
+| largest rst after each release (rst_held_incm) | three input common modes | 0.66 | 0.72 | 0.98 | % of vdd | at most 10 | extracted | CI 9b2a047 |
+| model code minus transistor code at +0.5 Vref (model_agreement) |  | 0 | 0 | 0 | LSB | within +-4 | model and extracted | CI 9b2a047 |
+| INL over +-0.66 Vref (inl) | slow |  |  | 0.13 | LSB | at most 1 | model | CI 9b2a047 |
+| input-referred noise per conversion (noise) | slow (125 C) |  |  | 17.3 | uV rms | at most 40 | model estimate | CI 9b2a047 |
+| input-referred noise per conversion (noise_stretch) | slow (125 C), stretch |  |  | 17.3 (missed) | uV rms | at most 15 | model estimate | CI 9b2a047 |
+| largest code error over +-0.66 Vref in 192 clocks (clocks192_stretch) | stretch | 1.01 | 1.01 | 1.05 (missed) | LSB | at most 1 | model | CI 9b2a047 |
+| first-integrator systematic offset, vos,1 + qinj,1 (integrator_offset) | stretch | +58 | +59 | +72 (missed) | uV | within +-50 | model characterisation, extracted | CI 9b2a047 |
+| random inputs checked against the model (logic_cases) |  | 71 |  |  | inputs | at least 64 | logic | CI 9b2a047 |
+| codes that differ from the model (logic_failures) |  |  |  | 0 | codes | at most 0 | logic | CI 9b2a047 |
+| unknown output bits after reset (logic_reset) | Icarus |  |  | 0 | bits | at most 0 | logic | CI 9b2a047 |
+| worst setup slack, slow corner (setup_slow) | routed, 5% derate | 388.70 |  |  | ns | at least 0 | logic | CI 9b2a047 |
+| worst setup slack, fast corner (setup_fast) | routed, 5% derate | 396.55 |  |  | ns | at least 0 | logic | CI 9b2a047 |
+| worst hold slack, slow corner (hold_slow) | routed, 5% derate | 0.787 |  |  | ns | at least 0 | logic | CI 9b2a047 |
+| worst hold slack, fast corner (hold_fast) | routed, 5% derate | 0.246 |  |  | ns | at least 0 | logic | CI 9b2a047 |
+| violations left by the detailed router (route_violations) |  |  |  | 0 |  | at most 0 | logic | CI 9b2a047 |
 
-In CI 0dfc38f the code at +0.5 Vref is 1024 at tt, which is the ideal code, and the
-alternating conversions read -1228 and then 1229 (ideal -1228.8 and 1228.8). The noise rows are an
+In CI 9b2a047 the code at +0.5 Vref is 1024 at every corner, which is the ideal code, and the
+alternating conversions read -1229 and then 1229 (ideal -1228.8 and 1228.8). The noise rows are an
 estimate from .noise densities and kT/C carried by the model, not a periodic noise analysis,
 because ngspice has none and its devices are silent in transient.
 
@@ -233,7 +241,7 @@ that floor, and the most negative code is -2016.
 
 | figure | condition | value | run |
 |---|---|---|---|
-| analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 0dfc38f, extracted |
+| analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 9b2a047, extracted |
 | analog supply current | tt, 1.8 V | 164 uA | from the power row |
 | energy per conversion | tt, 258 us | 76 nJ | from the power row |
 | logic power | | not estimated | no row measures it |
@@ -245,7 +253,7 @@ core has no power-down input and draws its current whenever it is supplied, in i
 
 Only the first integrator is drawn, as the cell integ1 that abuts its two leaves ota1 and sc1
 with no wire of its own. All three are clean in the kit's KLayout DRC deck and Magic's full
-rules and match their schematics in LVS (CI CIRUN, `signoff run signoff/integ1.toml`). The
+rules and match their schematics in LVS (CI 9b2a047, `signoff run signoff/integ1.toml`). The
 sizes below are the areas that run reports, and they match the bounding boxes of the GDS
 files that `make layout` draws at this commit.
 
@@ -256,7 +264,7 @@ files that `make layout` draws at this commit.
 | integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,252 fF |
 
 The other six blocks are schematics, so the area of the whole core is not known yet. The
-logic, routed by the OpenROAD flow in CI 0dfc38f, has 7,383 um2 of standard cells at 47%
+logic, routed by the OpenROAD flow in CI 9b2a047, has 7,383 um2 of standard cells at 47%
 utilization on a 131.1 um square die (about 17,190 um2).
 
 ![integ1](integ1.png)
@@ -276,37 +284,37 @@ and reference gates on its west side.
 `make datasheet` draws these curves from the last `signoff run signoff/adc.toml` in the
 checkout (`doc/plots.py build/signoff/adc`) and prints the run's name on each, taken from
 DATASHEET_RUN when the run was made elsewhere. It stops on a missing file or a line it cannot
-read. The pictures in the repository are drawn from CI 0dfc38f.
+read. The pictures in the repository are drawn from CI 9b2a047.
 
 ### Code error over the corners
 
 ![code error at +0.5 Vref over the corners](code_error.png)
 
-From CI 0dfc38f, extracted.
+From CI 9b2a047, extracted.
 
 ### Phase margins of both OTAs
 
 ![differential and common-mode phase margins of OTA1 and OTA2 over the corners](phase_margin.png)
 
-From CI 0dfc38f, extracted for OTA1 and schematic for OTA2.
+From CI 9b2a047, extracted for OTA1 and schematic for OTA2.
 
 ### Transfer function at slow
 
 ![transfer function at slow](transfer.png)
 
-From CI 0dfc38f, model at slow.
+From CI 9b2a047, model at slow.
 
 ### INL at slow
 
 ![INL at slow](inl.png)
 
-From CI 0dfc38f, model at slow.
+From CI 9b2a047, model at slow.
 
 ### Code histogram at mid-scale
 
 ![histogram of the unrounded code at mid-scale, slow](noise.png)
 
-From CI 0dfc38f, model at slow, one unrounded code a seeded conversion.
+From CI 9b2a047, model at slow, one unrounded code a seeded conversion.
 
 ## Known limits
 
@@ -328,8 +336,10 @@ From CI 0dfc38f, model at slow, one unrounded code a seeded conversion.
   densities and kT/C from block simulations. No periodic noise analysis is run.
 - **Stretch rows missed.** The noise per conversion is 17.3 uV rms at slow against the
   15 uV stretch (kT/C of Cs1 alone is 10.0 uV; OTA1's white and flicker noise add the rest),
-  and a 192-clock conversion errs by 1.38 to 1.59 LSB over the corners against the
-  1 LSB stretch. The specification's own rows (40 uV, 256 clocks) are met.
+  and a 192-clock conversion errs by 1.01 to 1.06 LSB over the corners against the
+  1 LSB stretch, because the first integrator keeps a systematic offset of 58 to 72 uV
+  against the 50 uV it would need (1 uV on the schematics). The specification's own rows
+  (40 uV, 256 clocks) are met.
 - **Model agreement is one point a corner in CI.** CI compares model and transistors at
   +0.5 Vref only; the comparison at five inputs from -0.6 to +0.6 Vref at slow was run once,
   outside CI, and is recorded in the design notes.

@@ -381,11 +381,12 @@ at the default tolerances. The time step is limited to 50 ns, not 10 ns: at tt t
 same code (1024) with 12% fewer time points (140k against 158k for a conversion, about 550
 a clock, nearly all at the clock edges).
 
-Every bench that runs clkgen through a reset (convert, alternate, offset, settle, incm and
-clocks) integrates with Gear. We ran one conversion of +0.5 Vref at tt and slow under each
-method at two step limits (`make method`, `crossings/method.toml`). The trapezoidal and
-Gear runs are from commit 1185461, with the first drawing of sc1, and the damped run from
-314b149, with the mirrored one; both had the keeper's data devices at L = 0.15 um. Time points and CPU are for the whole 279.6 us transient, one core each:
+offset, settle, incm and clocks integrate with Gear, and convert and alternate with the
+trapezoidal rule. We ran one conversion of +0.5 Vref at tt and slow under each method at two
+step limits (`make method`, `crossings/method.toml`). The trapezoidal and Gear runs are from
+commit 1185461, with the first drawing of sc1, and the damped run from 314b149, with the
+mirrored one; both had the keeper's data devices at L = 0.15 um. Time points and CPU are for
+the whole 279.6 us transient, one core each:
 
 | method, step limit | code, tt | code, slow | time points a clock, tt / slow | CPU, tt / slow |
 |---|---|---|---|---|
@@ -396,15 +397,27 @@ Gear runs are from commit 1185461, with the first drawing of sc1, and the damped
 | trapezoidal damped (xmu = 0.4), 50 ns | 1024 | 1024 | 502 / 481 | 1,144 / 1,098 s |
 
 The codes agree within 1 LSB, and the trapezoidal rule is the cheapest by about a fifth. It
-still cannot be used. With rst watched after its release, incm at tt under the trapezoidal
-rule showed rst high for about 1 ns at p1 of clock 3 of its 1.2 V run: the whole latch loop
-jumped to its other state within one 1 ns time step with nothing driving it, while rst rang
-by a few millivolts from step to step before it. A rst pulse there clears both integrators
-and moved that run's shift to -13.5 LSB. The damped rule (xmu = 0.4) held in that run but
-flipped the latch in settle at slow. Gear held in every run, and its CPU is 1.2 to 1.3 times
-the trapezoidal rule's, so Gear is kept at the 50 ns limit. The rst figures of the first
-eight runs are not given, because their window ran past the last clock into the sequencer's
-own reset.
+is not safe everywhere, though. With rst watched after its release, incm at tt under the
+trapezoidal rule showed rst high for about 1 ns at p1 of clock 3 of its 1.2 V run: the whole
+latch loop jumped to its other state within one 1 ns time step with nothing driving it,
+while rst rang by a few millivolts from step to step before it. A rst pulse there clears
+both integrators and moved that run's shift to -13.5 LSB. The damped rule (xmu = 0.4) held in
+that run but flipped the latch in settle at slow. Gear held in every run we made. The rst
+figures of the first eight runs are not given, because their window ran past the last clock
+into the sequencer's own reset.
+
+With Gear in every bench, CI took 14,661 s of CPU on 8 cores (commit 4fd766a), 4.07
+core-hours against the 3.5 that a 2-core machine can run in CI's 120 minutes. Convert and
+alternate were 65% of it. We looked for a cheaper Gear first. A truncation-error tolerance
+(trtol) of 14 or 28 in place of 7 gave the same time points to the last one (Gear, 50 ns, tt
+and slow, codes 1024), and so did 50 Newton iterations a time point (itl4) on the first 33 us
+of a conversion. What sets the step is the event-driven part: on the first 20 us of a
+conversion, the same netlist takes 12,947 accepted time points with the adc_bridge that
+feeds the logic and 5,486 without any XSPICE element, and with the adc_bridge alone (no
+d_cosim, no dac_bridge) it takes 12,957, whatever its inputs are. So convert and alternate
+run the trapezoidal rule, and their rst rows would show a flip of the latch. ngspice is
+deterministic for a given netlist and deck, so a CI run in which those rows hold also holds
+for the same commit with the same ngspice build, but a changed netlist must show it again.
 
 ## Model
 

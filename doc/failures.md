@@ -168,10 +168,11 @@ saved waveforms the whole latch loop (rst_x, rst_y and rst) sits at its other st
 time step after a quiet point, with nothing but the first millivolts of a p1 edge in
 between, while rst had been ringing by a few millivolts from step to step. It is the
 trapezoidal rule's ringing pushing a bistable loop over, and the same deck under Gear holds.
-Damping the rule (xmu = 0.4) held in incm but flipped the latch in settle at slow. Every
-bench that runs clkgen through a reset now integrates with Gear, and the latch's keeper data
-devices were lengthened to L = 0.5 um so that the input path wins the short overlap of the
-two clock pairs.
+Damping the rule (xmu = 0.4) held in incm but flipped the latch in settle at slow. offset,
+settle, incm and clocks now integrate with Gear, and the latch's keeper data devices were
+lengthened to L = 0.5 um so that the input path wins the short overlap of the two clock
+pairs. convert and alternate stay on the trapezoidal rule, because with Gear CI needed 4.07
+core-hours against its 3.5, and their rst rows show whether the latch held.
 
 ## rst watched past the end of the conversion
 

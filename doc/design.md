@@ -217,7 +217,7 @@ explicit coordinates, by one Tcl script a cell (`layout/ota1.tcl`, `layout/sc1.t
 `layout/integ1.tcl` runs both and then abuts them in the cell integ1, and `make layout` writes
 the three GDS files into build/layout. All three are clean in the kit's KLayout deck and Magic's
 full rules and match their schematics in LVS (`signoff run signoff/integ1.toml`). The figures
-below are from that run, on the extracted layout.
+below are from that run in CI 9b2a047, on the extracted layout.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
@@ -354,8 +354,10 @@ the code at 0.9 V from `signoff run signoff/adc.toml` on the same netlists:
 
 The code moves by at most 1 LSB across the range, which is the specification's limit, so
 the margin is the rounding of the code. The incm rows see the same shift before rounding
-(about +0.6 LSB at 0.6 V and -0.6 LSB at 1.2 V), and it comes from the tp/tn parasitic
-mismatch described under the switched-capacitor networks.
+(about +0.6 LSB at 0.6 V and -0.6 LSB at 1.2 V), and it came from the tp/tn parasitic
+mismatch of the first drawing of sc1, described under the switched-capacitor networks. The
+mirrored sc1 gives -0.15 to +0.12 LSB in the incm rows (CI run 9b2a047); the crossings have
+not been rerun with it.
 
 Two failures turned up on the way and are in the design failures: at fast_hot_low the
 SC-CMFB needs about 25 us to bring the outputs down from the operating point, which first
@@ -511,8 +513,11 @@ The characterised parameters behind them:
 | OTA1 white noise per clock (uV) and noise bandwidth (MHz) | 149, 62 | 169, 55 | 128, 72 | 116, 64 |
 | OTA1 flicker per conversion (uV) | 6.9 | 7.1 | 6.1 | 6.2 |
 
-The OTA's own offset is zero in these nominal netlists, so the whole vos,1 + qinj,1 comes
-from the switches and the extracted layout. The model's estimate sits about half an LSB
+These figures are from the first drawing of sc1. With the mirrored sc1, CI run 9b2a047
+gives vos,1 + qinj,1 of 59, 60, 72 and 58 uV and err192 of 1.01, 1.05, 1.01 and 1.04 LSB
+(tt, slow, fast, slow_cold), with inl 0.13 and noise 17.3 uV at slow (Systematic offset,
+below). The OTA's own offset is zero in these nominal netlists, so the whole vos,1 + qinj,1
+comes from the switches and the extracted layout. The model's estimate sits about half an LSB
 above the ideal 1024 at +0.5 Vref, which is that offset, so its rounded code falls on 1024
 or 1025 by a few tenths of an LSB.
 
@@ -522,8 +527,8 @@ vbnc reference) the INL barely moved, because leakage acts almost like a gain er
 does move it is a charge transfer that depends on the step: an s1 of -0.2% per volt already
 gives 0.5 LSB, and -1% per volt gives 2.2 LSB. The characterised s1 is at most 0.02% per volt
 at every corner. The 192-clock error misses its 1 LSB stretch at every corner. The ideal
-loop already gives 0.95 LSB there once rounded, and the integrator's offset of 0.21 to 0.29
-mV (0.5 to 0.7 LSB) adds to it.
+loop already gives 0.95 LSB there once rounded, and the integrator's offset (0.21 to 0.29 mV
+with the first drawing, 58 to 72 uV now) adds to it.
 
 ### Systematic offset
 

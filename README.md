@@ -85,7 +85,7 @@ corner (signoff files them under tt), and the flow times the logic at its own Li
 corners (ss 100 C 1.60 V and ff -40 C 1.95 V). signoff's own table (in
 `build/signoff/adc/spec/table.md`) labels the transistor and model rows "schematic",
 because six of the eight cells are schematics; its note names the six, and ota1 and sc1
-are simulated extracted. At +0.5 Vref the transistor code is 1024 at tt, and the alternate
+are simulated extracted. At +0.5 Vref the transistor code is 1024 at every corner, and the alternate
 bench reads -1229 and then 1229 for -0.6 and +0.6 Vref (ideal -1228.8 and 1228.8). The
 loop benches' operating points all converge without ngspice's transient fallback and sit
 within 1 mV of the settled transient (op_dev_p1_mv and op_dev_p2_mv in their logs).
@@ -97,9 +97,9 @@ OTA1's white and flicker noise add the rest). The first integrator's systematic 
 schematics), and the code error in 192 clocks is 1.01 to 1.05 LSB (the ideal loop
 already gives 0.95 LSB there once rounded). Before sc1 was mirrored, the same two figures
 were 212 to 295 uV and 1.38 to 1.59 LSB. What is left of the offset comes from the couplings
-among the integrator's own plates and summing nodes (design notes, Systematic offset). The design notes also give the noise budget and, outside CI at slow, the model
-against the transistors at five inputs from -0.6 to +0.6 Vref, where the codes agree to
-within 1 LSB.
+among the integrator's own plates and summing nodes (design notes, Systematic offset). The
+design notes also give the noise budget and, outside CI at slow, the model against the
+transistors at five inputs from -0.6 to +0.6 Vref, where the codes agree to within 1 LSB.
 
 The drawn integrator has a configuration of its own, `signoff run signoff/integ1.toml`, which
 adds DRC (the kit's KLayout deck and Magic's full rules) and LVS of ota1, sc1 and their

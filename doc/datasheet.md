@@ -336,7 +336,7 @@ From CI 9b2a047, model at slow, one unrounded code a seeded conversion.
   densities and kT/C from block simulations. No periodic noise analysis is run.
 - **Stretch rows missed.** The noise per conversion is 17.3 uV rms at slow against the
   15 uV stretch (kT/C of Cs1 alone is 10.0 uV; OTA1's white and flicker noise add the rest),
-  and a 192-clock conversion errs by 1.01 to 1.06 LSB over the corners against the
+  and a 192-clock conversion errs by 1.01 to 1.05 LSB over the corners against the
   1 LSB stretch, because the first integrator keeps a systematic offset of 58 to 72 uV
   against the 50 uV it would need (1 uV on the schematics). The specification's own rows
   (40 uV, 256 clocks) are met.

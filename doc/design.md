@@ -83,10 +83,10 @@ unloaded, and startup never releases rst, so they have no such row.
 | fast | 7.4 | 21.7 | 1.15 |
 | slow_cold | 3.4 | 15.3 | 0.89 |
 
-The figures are from `signoff sim signoff/adc.toml clocks` over the four corners (Gear,
-schematic clkgen with the extracted first integrator as its load). The disturbance is the
-clock edges' coupling through the devices' gate overlap, 20 to 100 times smaller than what
-would flip the latch.
+The figures are from the clocks bench in CI run 9b2a047 (`signoff run signoff/adc.toml`,
+Gear, schematic clkgen with the extracted first integrator as its load). The disturbance is
+the clock edges' coupling through the devices' gate overlap. We have not measured how large
+a disturbance it takes to flip the latch.
 
 ## Ports of the analog core
 
@@ -537,7 +537,10 @@ step transient (offset_uv), and the integrator_offset row holds it within 50 uV 
 corner, because the ideal loop meets the 192-clock stretch only without it. On the
 schematics it is 1 uV, so nearly all of it comes from the drawn cells. We took the leaves
 apart with configurations that extract one of the two and keep the other a schematic
-(`signoff sim CONFIG model --corner tt`, copies of signoff/adc.toml outside the project):
+(`signoff sim CONFIG model --corner tt`, copies of signoff/adc.toml outside the project). The
+first-drawing rows ran at commit 1185461 and the current-drawing rows at 98e9c34, both with
+the keeper's data devices at L = 0.15 um; CI run 9b2a047, with L = 0.5 um, gives 58.9 uV at
+tt for the last row:
 
 | netlists at tt | vos,1 + qinj,1 | 192-clock error |
 |---|---|---|

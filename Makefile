@@ -68,14 +68,18 @@ model-sweep: cosim layout model
 	signoff sim crossings/model_sweep.toml sweep -j 4 --out build/signoff/model_sweep \
 		| tee build/crossings/model_sweep.txt
 
-# Outside CI: one conversion at typical and slow under the trapezoidal rule, its damped form and
-# Gear, at 50 and 20 ns step limits and two truncation tolerances (about 25 minutes of one core each)
-METHOD_RUNS := trap50 trap20 gear50 gear20 damped50 gear50_trtol14 gear50_trtol28
+# Outside CI: one conversion at each corner under the trapezoidal rule and Gear at the
+# converter benches' 50 ns step limit, and the alternate bench under Gear at typical (about
+# 25 minutes of one core a conversion). METHOD_RUNS can name the other runs of
+# crossings/method.toml: trap20 gear20 damped50 gear50_trtol14 gear50_trtol28.
+METHOD_RUNS ?= trap50 gear50
 
 method: cosim layout
 	@mkdir -p build/crossings
-	signoff sim crossings/method.toml $(METHOD_RUNS) -j 4 --out build/signoff/method \
+	signoff sim crossings/method.toml $(METHOD_RUNS) -j 8 --out build/signoff/method \
 		| tee build/crossings/method.txt
+	signoff sim crossings/method_alternate.toml alternate --out build/signoff/method_alternate \
+		| tee build/crossings/method_alternate.txt
 
 clean:
 	rm -rf build

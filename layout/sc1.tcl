@@ -269,13 +269,13 @@ proc draw_sc1 {} {
         [sized_switch cmfbn XMc1n $nlvt outp p1 crpl] \
         [sized_switch cmfbn XMc3n $nlvt cmfb p1 crpr] \
         [sized_switch cmfbn XMc7n $nlvt vbcm p2 crpr] \
-        [sized_switch zero XMzp $nfet vgp rst vcmi] \
+        [sized_switch zero XMzp $nfet vcmi rst vgp] \
         [sized_switch top XMsp $nfet vgp p2 tp] \
         [sized_switch shortn XMon1 $nlvt outp rst outn] \
         [sized_switch top XMts $nfet tp p1 tn] \
-        [sized_switch shortn XMon2 $nlvt outn rst outp] \
+        [sized_switch shortn XMon2 $nlvt outp rst outn] \
         [sized_switch top XMsn $nfet tn p2 vgn] \
-        [sized_switch zero XMzn $nfet vcmi rst vgn] \
+        [sized_switch zero XMzn $nfet vgn rst vcmi] \
         [sized_switch cmfbn XMc8n $nlvt crnr p2 vbcm] \
         [sized_switch cmfbn XMc4n $nlvt crnr p1 cmfb] \
         [sized_switch cmfbn XMc2n $nlvt crnl p1 outn] \
@@ -286,13 +286,22 @@ proc draw_sc1 {} {
         [sized_switch cmfbp XMc3p $plvt cmfb p1b crpr] \
         [sized_switch cmfbp XMc7p $plvt vbcm p2b crpr] \
         [sized_switch shortp XMop1 $plvt outp rstb outn] \
-        [sized_switch shortp XMop2 $plvt outn rstb outp] \
+        [sized_switch shortp XMop2 $plvt outp rstb outn] \
         [sized_switch cmfbp XMc8p $plvt crnr p2b vbcm] \
         [sized_switch cmfbp XMc4p $plvt crnr p1b cmfb] \
         [sized_switch cmfbp XMc2p $plvt crnl p1b outn] \
         [sized_switch cmfbp XMc6p $plvt crnl p2b vcm]]
-    # p and n nets see matching neighbours (vcm and vbcm are quiet)
-    set south_sd {crpr crpl outp cmfb outn crnl crnr vcm vgp tp vcmi tn vgn vbcm}
+    # Source/drain tracks bottom up: vcmi, the summing group between two
+    # vssa shields, the CMFB group over it, then vcm and vbcm, which XMc5-XMc8
+    # switch onto Cr in every p2. Each group reads the same top down with p
+    # and n swapped, so every p/n twin has the mirror of its twin's
+    # neighbours. vgp and vgn sit side by side, because a stub's length
+    # follows its track's height, and switched stubs run beside theirs.
+    # The n side goes low, so that the east exits (pin heights set by ota1)
+    # can jog in m2 without crossing.
+    set south_shields {vssa1 vssa2 vssa3}
+    set south_sd {vcmi vssa1 tn vgn vgp tp vssa2 crnr crnl outn cmfb outp crpl crpr vssa3
+        vcm vbcm}
     set south_a {p1 p2 rst}
     set south_b {p1b p2b rstb}
 
@@ -570,11 +579,13 @@ proc draw_sc1 {} {
         incr k
     }
 
-    # Shield: grounded met4 over the pfet row and its gate channel, under
-    # the top-plate tracks, joined to the bottom dummies' top plates
+    # Shield: grounded met4 over the pfet row, its gate channel and the
+    # tracks above the summing group, under the top-plate tracks, joined to
+    # the bottom dummies' top plates. Its lower edge clears the via4 pads
+    # where the top-plate tracks land on the summing group.
     set ybot_p [expr {[dict get $south sd.[lindex $south_sd end]] + 1.0}]
     set ysh [expr {$ay - $half + 1.0}]
-    rect m4 [expr {$xfirst - 11.4}] [expr {$ybot_p - 0.3}] \
+    rect m4 [expr {$xfirst - 11.4}] [expr {[dict get $south sd.vssa2] + 0.2}] \
         [expr {$xsouth + 2.3 * [llength $south_n] + 0.5}] $ysh
     set yfloor [dict get $south ybot]
 
@@ -583,20 +594,23 @@ proc draw_sc1 {} {
     # the narrower Cr.
     set ycr [expr {$ysd_s + 0.8 * ([llength $south_sd] - 1) + 2.4 + $sc1_cr / 2.0}]
     set ycc [expr {$ycr + $sc1_cr / 2.0 + 1.9 + $sc1_cc / 2.0}]
+    # The n column is the p column mirrored, units and risers alike.
     set caps [list \
-        [list XCrp $xleft $ycr $sc1_cr crpl crpr 0.0] \
-        [list XCrn $xright $ycr $sc1_cr crnl crnr 0.0] \
-        [list XCcp $xleft $ycc $sc1_cc outp cmfb [expr {-$sc1_cc / 2.0}]] \
-        [list XCcn $xright $ycc $sc1_cc outn cmfb [expr {-$sc1_cc / 2.0}]]]
+        [list XCrp $xleft 1 $ycr $sc1_cr crpl crpr 0.0] \
+        [list XCrn $xright -1 $ycr $sc1_cr crnl crnr 0.0] \
+        [list XCcp $xleft 1 $ycc $sc1_cc outp cmfb [expr {-$sc1_cc / 2.0}]] \
+        [list XCcn $xright -1 $ycc $sc1_cc outn cmfb [expr {-$sc1_cc / 2.0}]]]
     foreach cap $caps {
-        lassign $cap name x y w tnet bnet dx
+        lassign $cap name x s y w tnet bnet dx
         place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w
+        if {$s < 0} {flip_cell $name}
         set g [mim_geo $x $y $w $w]
         set yt [dict get $south sd.$tnet]
-        vwire m4 [expr {$x + $dx}] [dict get $g top_y0] [expr {$yt - 0.2}] 0.6
-        via3 [expr {$x + $dx}] $yt
-        dict lappend south xs.sd.$tnet [expr {$x + $dx}]
-        set xs [dict get $g strip_x]
+        set xt [expr {$x + $s * $dx}]
+        vwire m4 $xt [dict get $g top_y0] [expr {$yt - 0.2}] 0.6
+        via3 $xt $yt
+        dict lappend south xs.sd.$tnet $xt
+        set xs [expr {$x + $s * ([dict get $g strip_x] - $x)}]
         set yt [dict get $south sd.$bnet]
         vwire m4 $xs [dict get $g strip_y0] [expr {$yt - 0.2}] 0.48
         via3 $xs $yt
@@ -627,11 +641,22 @@ proc draw_sc1 {} {
     via2 $xvss $ycr
 
     # Nets shared with ota1 leave on the east edge in met2, at ota1's pin
-    # heights. Each leaves its track on a met2 jog east of the output
-    # buses; a run's length does not depend on where it jogs. cmfb jogs
-    # first, since its drop passes the height of outp's pin.
+    # heights. cmfb drops at the end of the switch bank, crossing vgp and
+    # vgn alike, and runs under the others. Each of the others leaves its
+    # track on a met2 jog east of the output buses, in the one order in
+    # which no pin run crosses a later jog.
+    set xj [dict get $south xfree]
+    set yc [dict get $south sd.cmfb]
+    set yp [expr {$sc1_ota_dy + [dict get $sc1_ota_pins cmfb]}]
+    dict lappend south xs.sd.cmfb $xj
+    via2 $xj $yc
+    vwire m2 $xj $yc $yp 0.3
+    hwire m2 $yp [expr {$xj - 0.15}] $xeast 0.3
+    dict set south edge.cmfb $yp
+    set xcmfb_drop $xj
+
     set xj [expr {$xe2 + 2.3}]
-    foreach net {cmfb vgn vgp outn outp} {
+    foreach net {vgn outp vgp outn} {
         set yc [dict get $south sd.$net]
         set yp [expr {$sc1_ota_dy + [dict get $sc1_ota_pins $net]}]
         dict lappend south xs.sd.$net $xj
@@ -641,6 +666,17 @@ proc draw_sc1 {} {
         dict set south edge.$net $yp
         set xj [expr {$xj + 0.8}]
     }
+
+    # vssa shields from the west strap to the last jog; the lowest one
+    # widens over cmfb's run to the edge, which would otherwise pass under
+    # vgn alone
+    foreach net $south_shields {
+        dict lappend south xs.sd.$net $xvss [expr {$xj - 0.8}]
+        via2 $xvss [dict get $south sd.$net]
+    }
+    set yv [dict get $south sd.vssa1]
+    rect m3 [expr {$xcmfb_drop + 0.6}] [expr {[dict get $south edge.cmfb] - 0.45}] \
+        [expr {$xj - 0.4}] [expr {$yv + 0.2}]
 
     # Supply rails along the south edge and up the east edge, where they
     # meet ota1's rails

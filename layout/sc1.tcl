@@ -55,7 +55,8 @@ set sc1_ota_rails {vssa {0 2.0} vdda {68.73 70.73}}
 # east of the rows. A device is {name model w l drain gate source}; a
 # source or drain on the row's supply goes straight to the guard-ring rail.
 # bank_tracks draws the tracks once every x that reaches them is known.
-# Track pitch 0.8 um, device pitch 2.3 um, nfet l = 0.15 um only.
+# Track pitch 0.8 um, device pitch 2.3 um, nfet l = 0.15 um only. A "-" in
+# the pfet row leaves its slot empty.
 
 proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     set pitch 0.8
@@ -77,7 +78,7 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     }
     set ybot_p [expr {$ysd + $pitch * ([llength $sdnets] - 1) + 1.0}]
     set wmax 0
-    foreach dev $prow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $prow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     set ytop_p [expr {$ybot_p + $wmax + 1.84}]
     set k 0
     foreach net $bnets {
@@ -124,6 +125,10 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     # share an x in the source/drain channel.
     set xc [expr {$x0 + 1.15 + 2.3 * $pshift}]
     foreach dev $prow {
+        if {$dev eq "-"} {
+            set xc [expr {$xc + 2.3}]
+            continue
+        }
         lassign $dev name model w l dnet gnet snet
         set x [expr {$xc + 1.0}]
         set y [expr {$ybot_p + $w / 2.0 + 0.92}]
@@ -185,7 +190,7 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
 # Height of a bank above its lowest source/drain track
 proc bank_rise {sdnets prow bnets} {
     set wmax 0
-    foreach dev $prow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $prow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     return [expr {0.8 * ([llength $sdnets] - 1) + 1.0 + $wmax + 1.84 + 1.0 \
         + 0.8 * [llength $bnets]}]
 }
@@ -314,10 +319,13 @@ proc draw_sc1 {} {
         [sized_switch refn XMrnn2 $nlvt bn sello refp] \
         [sized_switch refn XMrnn1 $nlvt bn selhi refn] \
         [sized_switch inputn XMinn $nlvt bn p1d vinn]]
+    # The pfets straddle the nfets' axis with the middle slot empty, so
+    # the two rows mirror about one axis and still sit half a pitch apart.
     set tg_p [list \
         [sized_switch inputp XMipp $plvt vinp p1db bp] \
         [sized_switch refp XMrpp1 $plvt refp nah1 bp] \
         [sized_switch refp XMrpp2 $plvt refn nal1 bp] \
+        - \
         [sized_switch refp XMrnp2 $plvt bn nal1 refp] \
         [sized_switch refp XMrnp1 $plvt bn nah1 refn] \
         [sized_switch inputp XMipn $plvt bn p1db vinn]]
@@ -364,13 +372,14 @@ proc draw_sc1 {} {
     set ybn [expr {$ay + 2 * $ypitch + [dict get $chy 2.bn]}]
 
     set ysd [expr {$ybp - 1.5 - 0.8 * ([llength $tg_sd] - 1)}]
-    set tg [bank $x0 $ysd $tg_n $tg_p 0 $tg_sd {p1d selhi sello} {p1db nah1 nal1} \
-        $xvss $xvdd]
+    set tg [bank $x0 $ysd $tg_n $tg_p -1 $tg_sd {vssa_a p1d selhi sello} \
+        {p1db nah1 nal1} $xvss $xvdd]
     set ysd [expr {[dict get $tg ytop] + 1.0 + [bank_drop $sel_n $sel_b]}]
     set sel [bank $x0 $ysd $sel_n $sel_p 0 $sel_sd $sel_b $sel_b $xvss $xvdd]
 
-    # selector outputs up to the gate tracks of the transmission gates
-    set xr [dict get $sel xfree]
+    # Selector outputs up to the gate tracks of the transmission gates, kept
+    # clear of the n side's outer input switch
+    set xr [expr {[dict get $sel xfree] + 3.0}]
     foreach {net ch} {selhi a sello a nah1 b nal1 b} {
         set y0 [dict get $sel sd.$net]
         set y1 [dict get $tg $ch.$net]
@@ -382,9 +391,18 @@ proc draw_sc1 {} {
         set xr [expr {$xr + 0.8}]
     }
 
+    # A grounded met4 screen stands between the selector risers and the bp
+    # and bn jogs, which the risers would otherwise see at unequal
+    # distances. It hangs from a vssa track in the gate channel.
+    set ya [dict get $tg a.vssa_a]
+    dict lappend tg xs.a.vssa_a $xvss $xr
+    via2 $xvss $ya
+    via3 $xr $ya
+    vwire m4 $xr $ya [expr {max($ybp, $ybn) + 0.6}] 0.4
+
     # bp and bn drop from the array channel onto the gate bank's tracks; bn
     # turns first so that the two met4 jogs never cross
-    set xjbn [expr {$xr + 0.2}]
+    set xjbn [expr {$xr + 1.0}]
     set xjbp [expr {$xjbn + 0.8}]
     foreach net {bp bn} xj [list $xjbp $xjbn] ya [list $ybp $ybn] {
         set yt [dict get $tg sd.$net]

@@ -329,7 +329,7 @@ proc draw_sc1 {} {
         [sized_switch refp XMrnp2 $plvt bn nal1 refp] \
         [sized_switch refp XMrnp1 $plvt bn nah1 refn] \
         [sized_switch inputp XMipn $plvt bn p1db vinn]]
-    set tg_sd {vinp bp refp refn bn vinn}
+    set tg_sd {refp vinp bp bn vinn refn}
     set sel_n [list \
         [list XMah5 $nfet 1 0.15 sah1 d vssa] \
         [list XMah4 $nfet 1 0.15 nah1 p2d sah1] \

@@ -56,7 +56,7 @@ set sc1_ota_rails {vssa {0 2.0} vdda {68.73 70.73}}
 # source or drain on the row's supply goes straight to the guard-ring rail.
 # bank_tracks draws the tracks once every x that reaches them is known.
 # Track pitch 0.8 um, device pitch 2.3 um, nfet l = 0.15 um only. A "-" in
-# the pfet row leaves its slot empty.
+# a row leaves its slot empty.
 
 proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     set pitch 0.8
@@ -64,7 +64,7 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
 
     set ytop_n [expr {$ysd - 1.0}]
     set wmax 0
-    foreach dev $nrow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $nrow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     set ybot_n [expr {$ytop_n - $wmax - 1.68}]
     set k 0
     foreach net $anets {
@@ -89,6 +89,10 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     # nfet row, guard rings aligned at the top
     set xc $x0
     foreach dev $nrow {
+        if {$dev eq "-"} {
+            set xc [expr {$xc + 2.3}]
+            continue
+        }
         lassign $dev name model w l dnet gnet snet
         set x [expr {$xc + 1.0}]
         set y [expr {$ytop_n - $w / 2.0 - 0.84}]
@@ -198,7 +202,7 @@ proc bank_rise {sdnets prow bnets} {
 # Depth of a bank below its lowest source/drain track
 proc bank_drop {nrow anets} {
     set wmax 0
-    foreach dev $nrow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $nrow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     return [expr {1.0 + $wmax + 1.68 + 1.0 + 0.8 * [llength $anets]}]
 }
 
@@ -274,6 +278,7 @@ proc draw_sc1 {} {
         [sized_switch cmfbn XMc1n $nlvt outp p1 crpl] \
         [sized_switch cmfbn XMc3n $nlvt cmfb p1 crpr] \
         [sized_switch cmfbn XMc7n $nlvt vbcm p2 crpr] \
+        - \
         [sized_switch zero XMzp $nfet vcmi rst vgp] \
         [sized_switch top XMsp $nfet vgp p2 tp] \
         [sized_switch shortn XMon1 $nlvt outp rst outn] \
@@ -281,6 +286,7 @@ proc draw_sc1 {} {
         [sized_switch shortn XMon2 $nlvt outp rst outn] \
         [sized_switch top XMsn $nfet tn p2 vgn] \
         [sized_switch zero XMzn $nfet vgn rst vcmi] \
+        - \
         [sized_switch cmfbn XMc8n $nlvt crnr p2 vbcm] \
         [sized_switch cmfbn XMc4n $nlvt crnr p1 cmfb] \
         [sized_switch cmfbn XMc2n $nlvt crnl p1 outn] \

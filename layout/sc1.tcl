@@ -580,11 +580,11 @@ proc draw_sc1 {} {
         }
     }
 
-    # vbcm, quiet, runs the whole width of the pfet row, so the end
-    # devices' gates do not see the summing track under it
+    # vbcm runs the whole width of the pfet row, 1.5 um past the end
+    # devices on both sides, and screens their gates from the tracks below
     set xprow [expr {$xsouth + 1.15 + 2.3 * $pshift}]
     dict lappend south xs.sd.vbcm [expr {$xprow - 0.5}] \
-        [expr {$xprow + 2.3 * [llength $south_p] + 0.5}]
+        [expr {$xprow + 2.3 * [llength $south_p] + 0.2}]
 
     # Clock feeds: the pfet gate tracks run on west under the shield, past
     # the first column's top-plate tracks, and drop on met4 risers to the

@@ -335,7 +335,9 @@ proc draw_sc1 {} {
         [sized_switch refp XMrnp2 $plvt bn nal1 refp] \
         [sized_switch refp XMrnp1 $plvt bn nah1 refn] \
         [sized_switch inputp XMipn $plvt bn p1db vinn]]
-    set tg_sd {refp vinp bp bn vinn refn}
+    # Supply tracks at both edges of the channel screen the signal tracks,
+    # whose heights differ p to n, from the gates of the rows.
+    set tg_sd {vssa_t refp vinp bp bn vinn refn vdda_t}
     set sel_n [list \
         [list XMah5 $nfet 1 0.15 sah1 d vssa] \
         [list XMah4 $nfet 1 0.15 nah1 p2d sah1] \
@@ -415,6 +417,10 @@ proc draw_sc1 {} {
         vwire m4 $xj $yt [expr {$ya + 0.2}] 0.4
         via3 $xj $yt
         dict lappend tg xs.sd.$net $xj
+    }
+    foreach net {vssa_t vdda_t} xs [list $xvss $xvdd] {
+        dict lappend tg xs.sd.$net $xs $xjbp
+        via2 $xs [dict get $tg sd.$net]
     }
 
     # CMFB group columns: dummy, p, n, dummy. Its west edge is the array's

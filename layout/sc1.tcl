@@ -552,6 +552,7 @@ proc draw_sc1 {} {
     # take their nets in the order met going up; east columns copy their
     # mirror column with p and n swapped.
     set order [dict create]
+    set landings {}
     for {set c 0} {$c < $ncore} {incr c} {
         set nets {}
         if {2 * $c < $ncore - 1} {
@@ -581,6 +582,7 @@ proc draw_sc1 {} {
             set yl [dict get $south sd.$net]
             vwire m5 $xt [expr {$yl - 0.8}] [expr {$ytop + 0.8}] 1.6
             stack $xt $yl 3 5
+            lappend landings $xt $yl
             dict lappend south xs.sd.$net $xt
             incr k
         }
@@ -609,14 +611,21 @@ proc draw_sc1 {} {
         incr k
     }
 
-    # Shield: grounded met4 over the pfet row, its gate channel and the
-    # tracks above the summing group, under the top-plate tracks, joined to
-    # the bottom dummies' top plates. Its lower edge clears the via4 pads
-    # where the top-plate tracks land on the summing group.
+    # Shield: grounded met4 over the whole channel, the pfet row and its
+    # gate channel, under the top-plate tracks, joined to the bottom
+    # dummies' top plates. It keeps the top-plate tracks' drops, whose
+    # lengths differ p to n, from the switched stubs that rise through the
+    # summing group, and opens only round each drop's via4.
     set ybot_p [expr {[dict get $south sd.[lindex $south_sd end]] + 1.0}]
     set ysh [expr {$ay - $half + 1.0}]
-    rect m4 [expr {$xfirst - 11.4}] [expr {[dict get $south sd.vssa2] + 0.2}] \
+    rect m4 [expr {$xfirst - 11.4}] [expr {[dict get $south sd.vssa1] - 0.2}] \
         [expr {$xsouth + 2.3 * [llength $south_n] + 0.5}] $ysh
+    foreach {xt yl} $landings {
+        box [snap5 [expr {$xt - 0.95}]]um [snap5 [expr {$yl - 0.95}]]um \
+            [snap5 [expr {$xt + 0.95}]]um [snap5 [expr {$yl + 0.95}]]um
+        erase m4
+        stack $xt $yl 3 5
+    }
     set yfloor [dict get $south ybot]
 
     # CMFB capacitors west of the array, above the switch tracks they use:

@@ -615,14 +615,15 @@ proc draw_sc1 {} {
     # gate channel, under the top-plate tracks, joined to the bottom
     # dummies' top plates. It keeps the top-plate tracks' drops, whose
     # lengths differ p to n, from the switched stubs that rise through the
-    # summing group, and opens only round each drop's via4.
+    # summing group, and opens only round each drop's via4 (0.4 um, the
+    # spacing to wide met4).
     set ybot_p [expr {[dict get $south sd.[lindex $south_sd end]] + 1.0}]
     set ysh [expr {$ay - $half + 1.0}]
     rect m4 [expr {$xfirst - 11.4}] [expr {[dict get $south sd.vssa1] - 0.2}] \
         [expr {$xsouth + 2.3 * [llength $south_n] + 0.5}] $ysh
     foreach {xt yl} $landings {
-        box [snap5 [expr {$xt - 0.95}]]um [snap5 [expr {$yl - 0.95}]]um \
-            [snap5 [expr {$xt + 0.95}]]um [snap5 [expr {$yl + 0.95}]]um
+        box [snap5 [expr {$xt - 1.05}]]um [snap5 [expr {$yl - 1.05}]]um \
+            [snap5 [expr {$xt + 1.05}]]um [snap5 [expr {$yl + 1.05}]]um
         erase m4
         stack $xt $yl 3 5
     }

@@ -608,9 +608,9 @@ proc draw_ota1 {} {
     # p+ guard ring round the pair, on vssa
     # It sits between the pair's n-well and sc1 on the west.  Its sides run
     # down to the NMOS cascodes' vssa rail, and the signals cross it on m2.
+    # Top and bottom lie at the same distance from the pair's ring.
     set x_guard [expr {[dict get $pair_fet ring_x] + 1.25}]
-    set guard_top [expr {($y_pair + [dict get $pair_fet ring_top] + $y_tail \
-        - [dict get $tail_fet ring_bottom]) / 2.0}]
+    set guard_top [expr {$y_pair + [dict get $pair_fet ring_top] + 1.15}]
     set guard_bottom [expr {$y_pair - [dict get $pair_fet ring_bottom] - 1.15}]
     foreach x [list -$x_guard $x_guard] {
         ptap_strip [expr {$x - 0.085}] [expr {$ncasc_vssa - 0.15}] \
@@ -623,6 +623,15 @@ proc draw_ota1 {} {
     }
     hwire m2 $ncasc_vssa [expr {-$x_guard - 0.3}] [expr {$strap + 0.55}] 0.36
     via2 $strap $ncasc_vssa
+
+    # Grounded m2 over the guard's top and bottom, beside the gate bars from
+    # the west edge on, so that inp and inn see the same net outside them
+    # rather than the tail's ib1 gates over inp and the vbnc bar under inn
+    foreach y [list $guard_bottom $guard_top] {
+        hwire m2 $y [expr {$west + 0.3}] [expr {$x_guard + 0.13}] 0.3
+        hwire m1 $y [expr {$west + 0.3}] [expr {-$x_guard}] 0.23
+        via1_column $x_guard $y 0.26
+    }
 
     # Folding sinks XM6/XM7 over the sink rows
     # Their gates carry the switched-capacitor CMFB node, which is kept small:

@@ -737,6 +737,16 @@ proc draw_sc1 {} {
     vwire m2 $xvss [expr {$yvss0 + 0.5}] $yroof 1.0
     vwire m2 $xvdd $yvdd0 $yroof 1.0
 
+    # The n CMFB tracks reach the far end of the bank, so each p track runs
+    # on past its last switch to the same length.
+    foreach p {crpl crpr} n {crnl crnr} {
+        set xs_p [dict get $south xs.sd.$p]
+        set xs_n [dict get $south xs.sd.$n]
+        set extra [expr {([tcl::mathfunc::max {*}$xs_n] - [tcl::mathfunc::min {*}$xs_n]) \
+            - ([tcl::mathfunc::max {*}$xs_p] - [tcl::mathfunc::min {*}$xs_p])}]
+        dict lappend south xs.sd.$p [expr {[tcl::mathfunc::max {*}$xs_p] + $extra}]
+    }
+
     # ports: switch inputs on the track ends, the OTA side on the east edge.
     # Tracks go in first, since a label takes the top layer under it.
     set y2 [expr {[dict get $sel b.db] + 0.8}]

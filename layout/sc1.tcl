@@ -268,7 +268,9 @@ proc draw_sc1 {} {
 
     # Top-plate, reset and CMFB switches under the middle of the array,
     # p and n halves mirrored. The output reset switch is drawn as two
-    # halves, which keeps both rows low.
+    # halves, which keeps both rows low. An empty slot each side, and the
+    # reset switches' vcmi ends, keep the stubs of the switched CMFB nets
+    # away from the summing nodes' stubs.
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
@@ -306,8 +308,8 @@ proc draw_sc1 {} {
     # vssa shields, the CMFB group over it, then vcm and vbcm, which XMc5-XMc8
     # switch onto Cr in every p2. Each group reads the same top down with p
     # and n swapped, so every p/n twin has the mirror of its twin's
-    # neighbours. vgp and vgn sit side by side, because a stub's length
-    # follows its track's height, and switched stubs run beside theirs.
+    # neighbours. A stub's length follows its track's height, so vgp and
+    # vgn sit side by side and their stubs differ by one pitch only.
     # The n side goes low, so that the east exits (pin heights set by ota1)
     # can jog in m2 without crossing.
     set south_shields {vssa1 vssa2 vssa3}
@@ -707,9 +709,9 @@ proc draw_sc1 {} {
         set xj [expr {$xj + 0.8}]
     }
 
-    # vssa shields from the west strap to the last jog; the lowest one
-    # widens over cmfb's run to the edge, which would otherwise pass under
-    # vgn alone
+    # vssa shields from the west strap to the last jog. The lowest one
+    # widens over cmfb's run to the edge, which lies nearer vgn's track than
+    # vgp's.
     foreach net $south_shields {
         dict lappend south xs.sd.$net $xvss [expr {$xj - 0.8}]
         via2 $xvss [dict get $south sd.$net]

@@ -553,6 +553,13 @@ proc draw_sc1 {} {
     # plates, landing on the switch tracks below the array. West columns
     # take their nets in the order met going up; east columns copy their
     # mirror column with p and n swapped.
+    # Every drop runs down to the lowest summing track, whichever track it
+    # lands on, so that tp and tn (and vgp and vgn) carry the same length of
+    # met5 over the shield. tp and tn float in p1 at a level that follows
+    # the input common mode, and a difference in their capacitance to the
+    # supplies would turn that level into a differential charge.
+    set ydrop [expr {min([dict get $south sd.tp], [dict get $south sd.tn], \
+        [dict get $south sd.vgp], [dict get $south sd.vgn]) - 0.8}]
     set order [dict create]
     set landings {}
     for {set c 0} {$c < $ncore} {incr c} {
@@ -582,7 +589,7 @@ proc draw_sc1 {} {
                 set ytop $y
             }
             set yl [dict get $south sd.$net]
-            vwire m5 $xt [expr {$yl - 0.8}] [expr {$ytop + 0.8}] 1.6
+            vwire m5 $xt $ydrop [expr {$ytop + 0.8}] 1.6
             stack $xt $yl 3 5
             lappend landings $xt $yl
             dict lappend south xs.sd.$net $xt
@@ -618,10 +625,11 @@ proc draw_sc1 {} {
     # dummies' top plates. It keeps the top-plate tracks' drops, whose
     # lengths differ p to n, from the switched stubs that rise through the
     # summing group, and opens only round each drop's via4 (0.4 um, the
-    # spacing to wide met4).
+    # spacing to wide met4). Every opening is closed all round, the lowest
+    # too.
     set ybot_p [expr {[dict get $south sd.[lindex $south_sd end]] + 1.0}]
     set ysh [expr {$ay - $half + 1.0}]
-    rect m4 [expr {$xfirst - 11.4}] [expr {[dict get $south sd.vssa1] - 0.2}] \
+    rect m4 [expr {$xfirst - 11.4}] [expr {$ydrop - 1.0}] \
         [expr {$xsouth + 2.3 * [llength $south_n] + 0.5}] $ysh
     foreach {xt yl} $landings {
         box [snap5 [expr {$xt - 1.05}]]um [snap5 [expr {$yl - 1.05}]]um \

@@ -313,7 +313,7 @@ proc draw_sc1 {} {
     # The n side goes low, so that the east exits (pin heights set by ota1)
     # can jog in m2 without crossing.
     set south_shields {vssa1 vssa2 vssa3}
-    set south_sd {vcmi vssa1 tn vgn vgp tp vssa2 crnr crnl outn cmfb outp crpl crpr vssa3
+    set south_sd {vcmi vssa1 vgn tn tp vgp vssa2 crnr crnl outn cmfb outp crpl crpr vssa3
         vcm vbcm}
     set south_a {p1 p2 rst}
     set south_b {p1b p2b rstb}
@@ -450,6 +450,24 @@ proc draw_sc1 {} {
     set pshift [expr {([llength $south_n] - [llength $south_p] - 1) / 2}]
     set south [bank $xsouth $ysd_s $south_n $south_p $pshift $south_sd $south_a $south_b \
         $xvss $xvdd]
+
+    # A grounded met2 post in each empty slot of the nfet row, from the
+    # row's vssa rail up through the summing group, screens the summing
+    # stubs from the switched CMFB stubs beside them.
+    set k 0
+    foreach dev $south_n {
+        if {$dev eq "-"} {
+            set x [expr {$xsouth + 1.0 + 2.3 * $k}]
+            set ybase [expr {$ysd_s - 1.21}]
+            via1 $x $ybase
+            vwire m2 $x $ybase [dict get $south sd.vssa2] 0.26
+            foreach net {vssa1 vssa2} {
+                via2 $x [dict get $south sd.$net]
+                dict lappend south xs.sd.$net $x
+            }
+        }
+        incr k
+    }
 
     # Cs1/Ci1 array. The east half is the west half mirrored, units flipped
     # too, so every top-plate track has its twin at the same distance from

@@ -709,11 +709,13 @@ proc draw_sc1 {} {
     via2 $xvss $ycr
 
     # Nets shared with ota1 leave on the east edge in met2, at ota1's pin
-    # heights. cmfb drops at the end of the switch bank, crossing vgp and
-    # vgn alike, and runs under the others. Each of the others leaves its
+    # heights. cmfb drops 3 um past the end of the switch bank, clear of
+    # the shield's edge, crossing vgp and vgn alike, and runs under the
+    # others (11 aF more into vgn than into vgp when it dropped at the
+    # edge). Each of the others leaves its
     # track on a met2 jog east of the output buses, in the one order in
     # which no pin run crosses a later jog.
-    set xj [dict get $south xfree]
+    set xj [expr {[dict get $south xfree] + 3.0}]
     set yc [dict get $south sd.cmfb]
     set yp [expr {$sc1_ota_dy + [dict get $sc1_ota_pins cmfb]}]
     dict lappend south xs.sd.cmfb $xj

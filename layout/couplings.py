@@ -130,11 +130,11 @@ def rows(caps, mirror, couplings):
         if key == twin or key in seen:
             continue
         seen.update((key, twin))
-        value = caps.get(key, 0.0) * 1e18
-        twin_value = caps.get(twin, 0.0) * 1e18
-        if value == 0.0 and twin_value == 0.0:
+        ours = caps.get(key, 0.0) * 1e18
+        theirs = caps.get(twin, 0.0) * 1e18
+        if ours == 0.0 and theirs == 0.0:
             continue
-        found.append(((a, b), value, (mirror[a], mirror[b]), twin_value))
+        found.append(((a, b), ours, (mirror[a], mirror[b]), theirs))
     found.sort(key=lambda row: (-abs(row[1] - row[3]), row[0]))
     return found
 
@@ -175,12 +175,12 @@ def printed(caps, mirror):
 def show(title, found):
     print(title)
     print(f"  {'coupling':18}{'aF':>10}  {'mirror':18}{'aF':>10}{'diff':>10}")
-    for (a, b), value, (ma, mb), twin in found:
-        print(f"  {a + ' ' + b:18}{value:10.1f}  {ma + ' ' + mb:18}{twin:10.1f}{value - twin:10.1f}")
+    for (a, b), ours, (ma, mb), theirs in found:
+        print(f"  {a + ' ' + b:18}{ours:10.1f}  {ma + ' ' + mb:18}{theirs:10.1f}{ours - theirs:10.1f}")
 
 
 def worst(found):
-    return max((abs(value - twin) for _, value, _, twin in found), default=0.0)
+    return max((abs(ours - theirs) for _, ours, _, theirs in found), default=0.0)
 
 
 def main(argv=None):

@@ -55,7 +55,8 @@ set sc1_ota_rails {vssa {0 2.0} vdda {68.73 70.73}}
 # east of the rows. A device is {name model w l drain gate source}; a
 # source or drain on the row's supply goes straight to the guard-ring rail.
 # bank_tracks draws the tracks once every x that reaches them is known.
-# Track pitch 0.8 um, device pitch 2.3 um, nfet l = 0.15 um only.
+# Track pitch 0.8 um, device pitch 2.3 um, nfet l = 0.15 um only. A "-" in
+# a row leaves its slot empty.
 
 proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     set pitch 0.8
@@ -63,7 +64,7 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
 
     set ytop_n [expr {$ysd - 1.0}]
     set wmax 0
-    foreach dev $nrow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $nrow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     set ybot_n [expr {$ytop_n - $wmax - 1.68}]
     set k 0
     foreach net $anets {
@@ -77,7 +78,7 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     }
     set ybot_p [expr {$ysd + $pitch * ([llength $sdnets] - 1) + 1.0}]
     set wmax 0
-    foreach dev $prow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $prow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     set ytop_p [expr {$ybot_p + $wmax + 1.84}]
     set k 0
     foreach net $bnets {
@@ -88,6 +89,10 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     # nfet row, guard rings aligned at the top
     set xc $x0
     foreach dev $nrow {
+        if {$dev eq "-"} {
+            set xc [expr {$xc + 2.3}]
+            continue
+        }
         lassign $dev name model w l dnet gnet snet
         set x [expr {$xc + 1.0}]
         set y [expr {$ytop_n - $w / 2.0 - 0.84}]
@@ -124,6 +129,10 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
     # share an x in the source/drain channel.
     set xc [expr {$x0 + 1.15 + 2.3 * $pshift}]
     foreach dev $prow {
+        if {$dev eq "-"} {
+            set xc [expr {$xc + 2.3}]
+            continue
+        }
         lassign $dev name model w l dnet gnet snet
         set x [expr {$xc + 1.0}]
         set y [expr {$ybot_p + $w / 2.0 + 0.92}]
@@ -185,7 +194,7 @@ proc bank {x0 ysd nrow prow pshift sdnets anets bnets xvss xvdd} {
 # Height of a bank above its lowest source/drain track
 proc bank_rise {sdnets prow bnets} {
     set wmax 0
-    foreach dev $prow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $prow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     return [expr {0.8 * ([llength $sdnets] - 1) + 1.0 + $wmax + 1.84 + 1.0 \
         + 0.8 * [llength $bnets]}]
 }
@@ -193,7 +202,7 @@ proc bank_rise {sdnets prow bnets} {
 # Depth of a bank below its lowest source/drain track
 proc bank_drop {nrow anets} {
     set wmax 0
-    foreach dev $nrow {set wmax [expr {max($wmax, [lindex $dev 2])}]}
+    foreach dev $nrow {if {$dev ne "-"} {set wmax [expr {max($wmax, [lindex $dev 2])}]}}
     return [expr {1.0 + $wmax + 1.68 + 1.0 + 0.8 * [llength $anets]}]
 }
 
@@ -259,7 +268,9 @@ proc draw_sc1 {} {
 
     # Top-plate, reset and CMFB switches under the middle of the array,
     # p and n halves mirrored. The output reset switch is drawn as two
-    # halves, which keeps both rows low.
+    # halves, which keeps both rows low. An empty slot each side, and the
+    # reset switches' vcmi ends, keep the stubs of the switched CMFB nets
+    # away from the summing nodes' stubs.
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set plvt sky130_fd_pr__pfet_01v8_lvt
@@ -269,13 +280,15 @@ proc draw_sc1 {} {
         [sized_switch cmfbn XMc1n $nlvt outp p1 crpl] \
         [sized_switch cmfbn XMc3n $nlvt cmfb p1 crpr] \
         [sized_switch cmfbn XMc7n $nlvt vbcm p2 crpr] \
-        [sized_switch zero XMzp $nfet vgp rst vcmi] \
+        - \
+        [sized_switch zero XMzp $nfet vcmi rst vgp] \
         [sized_switch top XMsp $nfet vgp p2 tp] \
         [sized_switch shortn XMon1 $nlvt outp rst outn] \
         [sized_switch top XMts $nfet tp p1 tn] \
-        [sized_switch shortn XMon2 $nlvt outn rst outp] \
+        [sized_switch shortn XMon2 $nlvt outp rst outn] \
         [sized_switch top XMsn $nfet tn p2 vgn] \
-        [sized_switch zero XMzn $nfet vcmi rst vgn] \
+        [sized_switch zero XMzn $nfet vgn rst vcmi] \
+        - \
         [sized_switch cmfbn XMc8n $nlvt crnr p2 vbcm] \
         [sized_switch cmfbn XMc4n $nlvt crnr p1 cmfb] \
         [sized_switch cmfbn XMc2n $nlvt crnl p1 outn] \
@@ -286,13 +299,26 @@ proc draw_sc1 {} {
         [sized_switch cmfbp XMc3p $plvt cmfb p1b crpr] \
         [sized_switch cmfbp XMc7p $plvt vbcm p2b crpr] \
         [sized_switch shortp XMop1 $plvt outp rstb outn] \
-        [sized_switch shortp XMop2 $plvt outn rstb outp] \
+        [sized_switch shortp XMop2 $plvt outp rstb outn] \
         [sized_switch cmfbp XMc8p $plvt crnr p2b vbcm] \
         [sized_switch cmfbp XMc4p $plvt crnr p1b cmfb] \
         [sized_switch cmfbp XMc2p $plvt crnl p1b outn] \
         [sized_switch cmfbp XMc6p $plvt crnl p2b vcm]]
-    # p and n nets see matching neighbours (vcm and vbcm are quiet)
-    set south_sd {crpr crpl outp cmfb outn crnl crnr vcm vgp tp vcmi tn vgn vbcm}
+    # Source/drain tracks bottom up: vcmi, the summing group between two
+    # vssa shields, the CMFB group over it, then vcm and vbcm, which XMc5-XMc8
+    # switch onto Cr in every p2. Each group reads the same top down with p
+    # and n swapped, so every p/n twin has the mirror of its twin's
+    # neighbours. A stub's length follows its track's height, and the
+    # summing order keeps the two sides' stubs within one pitch of each
+    # other in XMsp and XMsn. tp and tn float in p1 at a level that follows
+    # the input common mode, so what matters most is that they see the
+    # same capacitance to everything that stays put: with tp and tn in the
+    # middle that difference is 0.1 fF, against 0.3 to 0.8 fF for the
+    # other orders. The n side goes low, so that the east exits (pin heights set by ota1)
+    # can jog in m2 without crossing.
+    set south_shields {vssa1 vssa2 vssa3}
+    set south_sd {vcmi vssa1 vgn tp tn vgp vssa2 crnr crnl outn cmfb outp crpl crpr vssa3
+        vcm vbcm}
     set south_a {p1 p2 rst}
     set south_b {p1b p2b rstb}
 
@@ -305,14 +331,19 @@ proc draw_sc1 {} {
         [sized_switch refn XMrnn2 $nlvt bn sello refp] \
         [sized_switch refn XMrnn1 $nlvt bn selhi refn] \
         [sized_switch inputn XMinn $nlvt bn p1d vinn]]
+    # The pfets straddle the nfets' axis with the middle slot empty, so
+    # the two rows mirror about one axis and still sit half a pitch apart.
     set tg_p [list \
         [sized_switch inputp XMipp $plvt vinp p1db bp] \
         [sized_switch refp XMrpp1 $plvt refp nah1 bp] \
         [sized_switch refp XMrpp2 $plvt refn nal1 bp] \
+        - \
         [sized_switch refp XMrnp2 $plvt bn nal1 refp] \
         [sized_switch refp XMrnp1 $plvt bn nah1 refn] \
         [sized_switch inputp XMipn $plvt bn p1db vinn]]
-    set tg_sd {vinp bp refp refn bn vinn}
+    # Supply tracks at both edges of the channel screen the signal tracks,
+    # whose heights differ p to n, from the gates of the rows.
+    set tg_sd {vssa_t refp vinp bp bn vinn refn vdda_t}
     set sel_n [list \
         [list XMah5 $nfet 1 0.15 sah1 d vssa] \
         [list XMah4 $nfet 1 0.15 nah1 p2d sah1] \
@@ -355,13 +386,14 @@ proc draw_sc1 {} {
     set ybn [expr {$ay + 2 * $ypitch + [dict get $chy 2.bn]}]
 
     set ysd [expr {$ybp - 1.5 - 0.8 * ([llength $tg_sd] - 1)}]
-    set tg [bank $x0 $ysd $tg_n $tg_p 0 $tg_sd {p1d selhi sello} {p1db nah1 nal1} \
-        $xvss $xvdd]
+    set tg [bank $x0 $ysd $tg_n $tg_p -1 $tg_sd {vssa_a p1d selhi sello} \
+        {p1db nah1 nal1} $xvss $xvdd]
     set ysd [expr {[dict get $tg ytop] + 1.0 + [bank_drop $sel_n $sel_b]}]
     set sel [bank $x0 $ysd $sel_n $sel_p 0 $sel_sd $sel_b $sel_b $xvss $xvdd]
 
-    # selector outputs up to the gate tracks of the transmission gates
-    set xr [dict get $sel xfree]
+    # Selector outputs up to the gate tracks of the transmission gates, kept
+    # clear of the n side's outer input switch
+    set xr [expr {[dict get $sel xfree] + 3.0}]
     foreach {net ch} {selhi a sello a nah1 b nal1 b} {
         set y0 [dict get $sel sd.$net]
         set y1 [dict get $tg $ch.$net]
@@ -373,15 +405,28 @@ proc draw_sc1 {} {
         set xr [expr {$xr + 0.8}]
     }
 
+    # A grounded met4 screen stands between the selector risers and the bp
+    # and bn jogs, which the risers would otherwise see at unequal
+    # distances. It hangs from a vssa track in the gate channel.
+    set ya [dict get $tg a.vssa_a]
+    dict lappend tg xs.a.vssa_a $xvss $xr
+    via2 $xvss $ya
+    via3 $xr $ya
+    vwire m4 $xr $ya [expr {max($ybp, $ybn) + 0.6}] 0.4
+
     # bp and bn drop from the array channel onto the gate bank's tracks; bn
     # turns first so that the two met4 jogs never cross
-    set xjbn [expr {$xr + 0.2}]
+    set xjbn [expr {$xr + 1.0}]
     set xjbp [expr {$xjbn + 0.8}]
     foreach net {bp bn} xj [list $xjbp $xjbn] ya [list $ybp $ybn] {
         set yt [dict get $tg sd.$net]
         vwire m4 $xj $yt [expr {$ya + 0.2}] 0.4
         via3 $xj $yt
         dict lappend tg xs.sd.$net $xj
+    }
+    foreach net {vssa_t vdda_t} xs [list $xvss $xvdd] {
+        dict lappend tg xs.sd.$net $xs $xjbp
+        via2 $xs [dict get $tg sd.$net]
     }
 
     # CMFB group columns: dummy, p, n, dummy. Its west edge is the array's
@@ -409,6 +454,24 @@ proc draw_sc1 {} {
     set pshift [expr {([llength $south_n] - [llength $south_p] - 1) / 2}]
     set south [bank $xsouth $ysd_s $south_n $south_p $pshift $south_sd $south_a $south_b \
         $xvss $xvdd]
+
+    # A grounded met2 post in each empty slot of the nfet row, from the
+    # row's vssa rail up through the summing group, screens the summing
+    # stubs from the switched CMFB stubs beside them.
+    set k 0
+    foreach dev $south_n {
+        if {$dev eq "-"} {
+            set x [expr {$xsouth + 1.0 + 2.3 * $k}]
+            set ybase [expr {$ysd_s - 1.21}]
+            via1 $x $ybase
+            vwire m2 $x $ybase [dict get $south sd.vssa2] 0.26
+            foreach net {vssa1 vssa2} {
+                via2 $x [dict get $south sd.$net]
+                dict lappend south xs.sd.$net $x
+            }
+        }
+        incr k
+    }
 
     # Cs1/Ci1 array. The east half is the west half mirrored, units flipped
     # too, so every top-plate track has its twin at the same distance from
@@ -512,7 +575,13 @@ proc draw_sc1 {} {
     # plates, landing on the switch tracks below the array. West columns
     # take their nets in the order met going up; east columns copy their
     # mirror column with p and n swapped.
+    # Every drop runs down to the lowest summing track, whichever track it
+    # lands on, so that tp and tn (and vgp and vgn) carry the same length of
+    # met5 over the shield.
+    set ydrop [expr {min([dict get $south sd.tp], [dict get $south sd.tn], \
+        [dict get $south sd.vgp], [dict get $south sd.vgn]) - 0.8}]
     set order [dict create]
+    set landings {}
     for {set c 0} {$c < $ncore} {incr c} {
         set nets {}
         if {2 * $c < $ncore - 1} {
@@ -540,18 +609,19 @@ proc draw_sc1 {} {
                 set ytop $y
             }
             set yl [dict get $south sd.$net]
-            vwire m5 $xt [expr {$yl - 0.8}] [expr {$ytop + 0.8}] 1.6
+            vwire m5 $xt $ydrop [expr {$ytop + 0.8}] 1.6
             stack $xt $yl 3 5
+            lappend landings $xt $yl
             dict lappend south xs.sd.$net $xt
             incr k
         }
     }
 
-    # vbcm, quiet, runs the whole width of the pfet row, so the end
-    # devices' gates do not see the summing track under it
+    # vbcm runs the whole width of the pfet row, 1.5 um past the end
+    # devices on both sides, and screens their gates from the tracks below
     set xprow [expr {$xsouth + 1.15 + 2.3 * $pshift}]
     dict lappend south xs.sd.vbcm [expr {$xprow - 0.5}] \
-        [expr {$xprow + 2.3 * [llength $south_p] + 0.5}]
+        [expr {$xprow + 2.3 * [llength $south_p] + 0.2}]
 
     # Clock feeds: the pfet gate tracks run on west under the shield, past
     # the first column's top-plate tracks, and drop on met4 risers to the
@@ -570,12 +640,23 @@ proc draw_sc1 {} {
         incr k
     }
 
-    # Shield: grounded met4 over the pfet row and its gate channel, under
-    # the top-plate tracks, joined to the bottom dummies' top plates
+    # Shield: grounded met4 over the whole channel, the pfet row and its
+    # gate channel, under the top-plate tracks, joined to the bottom
+    # dummies' top plates. It keeps the top-plate tracks' drops, whose
+    # lengths differ p to n, from the switched stubs that rise through the
+    # summing group, and opens only round each drop's via4 (0.4 um, the
+    # spacing to wide met4). Every opening is closed all round, the lowest
+    # too.
     set ybot_p [expr {[dict get $south sd.[lindex $south_sd end]] + 1.0}]
     set ysh [expr {$ay - $half + 1.0}]
-    rect m4 [expr {$xfirst - 11.4}] [expr {$ybot_p - 0.3}] \
+    rect m4 [expr {$xfirst - 11.4}] [expr {$ydrop - 1.0}] \
         [expr {$xsouth + 2.3 * [llength $south_n] + 0.5}] $ysh
+    foreach {xt yl} $landings {
+        box [snap5 [expr {$xt - 1.05}]]um [snap5 [expr {$yl - 1.05}]]um \
+            [snap5 [expr {$xt + 1.05}]]um [snap5 [expr {$yl + 1.05}]]um
+        erase m4
+        stack $xt $yl 3 5
+    }
     set yfloor [dict get $south ybot]
 
     # CMFB capacitors west of the array, above the switch tracks they use:
@@ -583,20 +664,23 @@ proc draw_sc1 {} {
     # the narrower Cr.
     set ycr [expr {$ysd_s + 0.8 * ([llength $south_sd] - 1) + 2.4 + $sc1_cr / 2.0}]
     set ycc [expr {$ycr + $sc1_cr / 2.0 + 1.9 + $sc1_cc / 2.0}]
+    # The n column is the p column mirrored, units and risers alike.
     set caps [list \
-        [list XCrp $xleft $ycr $sc1_cr crpl crpr 0.0] \
-        [list XCrn $xright $ycr $sc1_cr crnl crnr 0.0] \
-        [list XCcp $xleft $ycc $sc1_cc outp cmfb [expr {-$sc1_cc / 2.0}]] \
-        [list XCcn $xright $ycc $sc1_cc outn cmfb [expr {-$sc1_cc / 2.0}]]]
+        [list XCrp $xleft 1 $ycr $sc1_cr crpl crpr 0.0] \
+        [list XCrn $xright -1 $ycr $sc1_cr crnl crnr 0.0] \
+        [list XCcp $xleft 1 $ycc $sc1_cc outp cmfb [expr {-$sc1_cc / 2.0}]] \
+        [list XCcn $xright -1 $ycc $sc1_cc outn cmfb [expr {-$sc1_cc / 2.0}]]]
     foreach cap $caps {
-        lassign $cap name x y w tnet bnet dx
+        lassign $cap name x s y w tnet bnet dx
         place $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $w
+        if {$s < 0} {flip_cell $name}
         set g [mim_geo $x $y $w $w]
         set yt [dict get $south sd.$tnet]
-        vwire m4 [expr {$x + $dx}] [dict get $g top_y0] [expr {$yt - 0.2}] 0.6
-        via3 [expr {$x + $dx}] $yt
-        dict lappend south xs.sd.$tnet [expr {$x + $dx}]
-        set xs [dict get $g strip_x]
+        set xt [expr {$x + $s * $dx}]
+        vwire m4 $xt [dict get $g top_y0] [expr {$yt - 0.2}] 0.6
+        via3 $xt $yt
+        dict lappend south xs.sd.$tnet $xt
+        set xs [expr {$x + $s * ([dict get $g strip_x] - $x)}]
         set yt [dict get $south sd.$bnet]
         vwire m4 $xs [dict get $g strip_y0] [expr {$yt - 0.2}] 0.48
         via3 $xs $yt
@@ -627,11 +711,24 @@ proc draw_sc1 {} {
     via2 $xvss $ycr
 
     # Nets shared with ota1 leave on the east edge in met2, at ota1's pin
-    # heights. Each leaves its track on a met2 jog east of the output
-    # buses; a run's length does not depend on where it jogs. cmfb jogs
-    # first, since its drop passes the height of outp's pin.
+    # heights. cmfb drops 3 um past the end of the switch bank, clear of
+    # the shield's edge, crossing vgp and vgn alike, and runs under the
+    # others (11 aF more into vgn than into vgp when it dropped at the
+    # edge). Each of the others leaves its
+    # track on a met2 jog east of the output buses, in the one order in
+    # which no pin run crosses a later jog.
+    set xj [expr {[dict get $south xfree] + 3.0}]
+    set yc [dict get $south sd.cmfb]
+    set yp [expr {$sc1_ota_dy + [dict get $sc1_ota_pins cmfb]}]
+    dict lappend south xs.sd.cmfb $xj
+    via2 $xj $yc
+    vwire m2 $xj $yc $yp 0.3
+    hwire m2 $yp [expr {$xj - 0.15}] $xeast 0.3
+    dict set south edge.cmfb $yp
+    set xcmfb_drop $xj
+
     set xj [expr {$xe2 + 2.3}]
-    foreach net {cmfb vgn vgp outn outp} {
+    foreach net {vgn outp vgp outn} {
         set yc [dict get $south sd.$net]
         set yp [expr {$sc1_ota_dy + [dict get $sc1_ota_pins $net]}]
         dict lappend south xs.sd.$net $xj
@@ -641,6 +738,17 @@ proc draw_sc1 {} {
         dict set south edge.$net $yp
         set xj [expr {$xj + 0.8}]
     }
+
+    # vssa shields from the west strap to the last jog. The lowest one
+    # widens over cmfb's run to the edge, which lies nearer vgn's track than
+    # vgp's.
+    foreach net $south_shields {
+        dict lappend south xs.sd.$net $xvss [expr {$xj - 0.8}]
+        via2 $xvss [dict get $south sd.$net]
+    }
+    set yv [dict get $south sd.vssa1]
+    rect m3 [expr {$xcmfb_drop + 0.6}] [expr {[dict get $south edge.cmfb] - 0.45}] \
+        [expr {$xj - 0.4}] [expr {$yv + 0.2}]
 
     # Supply rails along the south edge and up the east edge, where they
     # meet ota1's rails
@@ -660,6 +768,16 @@ proc draw_sc1 {} {
     set yroof [expr {[dict get $sel ytop] + 0.5}]
     vwire m2 $xvss [expr {$yvss0 + 0.5}] $yroof 1.0
     vwire m2 $xvdd $yvdd0 $yroof 1.0
+
+    # The n CMFB tracks reach the far end of the bank, so each p track runs
+    # on past its last switch to the same length.
+    foreach p {crpl crpr} n {crnl crnr} {
+        set xs_p [dict get $south xs.sd.$p]
+        set xs_n [dict get $south xs.sd.$n]
+        set extra [expr {([tcl::mathfunc::max {*}$xs_n] - [tcl::mathfunc::min {*}$xs_n]) \
+            - ([tcl::mathfunc::max {*}$xs_p] - [tcl::mathfunc::min {*}$xs_p])}]
+        dict lappend south xs.sd.$p [expr {[tcl::mathfunc::max {*}$xs_p] + $extra}]
+    }
 
     # ports: switch inputs on the track ends, the OTA side on the east edge.
     # Tracks go in first, since a label takes the top layer under it.

@@ -17,15 +17,19 @@ Rinp inp_s vinp 1k
 Vinn inn_s 0 {0.9 - 0.25*vref}
 Rinn inn_s vinn 1k
 
-* reset released over the 3 us edge, strobes from clock 4 on, as the logic drives them
-Vrstl rst_l 0 pwl(0 {vdd} 3.003u {vdd} 3.004u 0)
-Venl en_l 0 pwl(0 0 4.003u 0 4.004u {vdd})
+* Reset released over the 3 us edge and strobes from clock 4 on, as the logic drives them.
+* After five conversion clocks rst_l and en_l return over the 8 us edge, as they do after a
+* conversion's last clock, so rst rises again with p1 of that clock.
+Vrstl rst_l 0 pwl(0 {vdd} 3.003u {vdd} 3.004u 0 8.003u 0 8.004u {vdd})
+Venl en_l 0 pwl(0 0 4.003u 0 4.004u {vdd} 8.003u {vdd} 8.004u 0)
 Xcore vinp vinn refp refn ibias clk rst_l en_l d db vdd 0 adc_core
 Cdload d 0 5f
 
-* Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
+* Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch.
+* The step limit is 0.5 ns throughout, because every p1 edge decides the latch: at 5 ns it
+* flipped one step before its clock edge.
 .options method=gear
-.tran 1n 6u 0 5n
+.tran 0.1n 10.6u 0 0.5n
 .save v(vdd) v(xcore.p1) v(xcore.p1d) v(xcore.p2) v(xcore.p2d) v(xcore.strobe) v(xcore.rst)
 + v(xcore.xclk.rst_x)
 
@@ -65,10 +69,14 @@ echo "strobe_to_p1_fall_ns = $&strobe_to_p1_fall_ns"
 echo "strobe_to_p2d_ns = $&strobe_to_p2d_ns"
 echo "rst_after_p2d_ns = $&rst_after_p2d_ns"
 
-* reset latch: how far its held node moves from the rail, low through the reset and high
-* after the release, across every p1 edge
+* reset latch: how far its held node moves from the rail, low through each reset and high
+* between them, across every p1 edge
 meas tran held_low_max max v(xcore.xclk.rst_x) from=1u to=3u
-meas tran held_high_min min v(xcore.xclk.rst_x) from=3.1u to=6u
+meas tran held_high_min min v(xcore.xclk.rst_x) from=3.1u to=8u
+meas tran held_again_max max v(xcore.xclk.rst_x) from=8.1u to=10.6u
+if held_again_max > held_low_max
+  let held_low_max = held_again_max
+end
 let latch_low_mv = 1000*held_low_max
 let latch_high_mv = 1000*(vsup - held_high_min)
 let latch_disturb_pct = 100*held_low_max/vsup
@@ -78,5 +86,15 @@ end
 echo "latch_low_mv = $&latch_low_mv"
 echo "latch_high_mv = $&latch_high_mv"
 echo "latch_disturb_pct = $&latch_disturb_pct"
+
+* return to reset: rst rises with p1 of the 8 us clock and holds to the end
+meas tran t_p1_return when v(xcore.p1)=$&half rise=1 from=8u
+meas tran t_rst_return when v(xcore.rst)=$&half rise=1 from=3.1u
+let hold_from = t_p1_return + 10n
+meas tran rst_return_min min v(xcore.rst) from=$&hold_from to=10.6u
+let rst_return_ns = 1e9*(t_rst_return - t_p1_return)
+let rst_return_hold_pct = 100*rst_return_min/vsup
+echo "rst_return_ns = $&rst_return_ns"
+echo "rst_return_hold_pct = $&rst_return_hold_pct"
 .endc
 .end

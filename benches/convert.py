@@ -12,6 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import codes  # noqa: E402
+import resets  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "convert.sp"
@@ -24,7 +25,10 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-RECORDS = ["power_mw", "v1_start_mv", "v2_start_mv", "rst_peak_pct", "time_points"]
+RECORDS = ["power_mw", "v1_start_mv", "v2_start_mv", "time_points"]
+
+# start over the 21 us edge, two reset clocks, the sequencer raises rst_l again at 279 us
+RESET = (20.3e-6, 2, 279e-6)
 
 
 class Failure(Exception):
@@ -196,6 +200,7 @@ def main():
         if not found:
             raise Failure("the conversion gave no code")
         transistor_code = found[0]
+        reset = resets.figures(resets.measure(resets.read_waveforms(str(folder / "rst.txt")), [RESET]))
 
         # model at the same corner, from its own characterisation
         model_code = None
@@ -210,7 +215,7 @@ def main():
                 model_code = int(model_file.read_text().split()[0])
             except (OSError, IndexError, ValueError):
                 raise Failure(f"{model_file} holds no code")
-    except (Failure, codes.Failure, OSError, ValueError) as failure:
+    except (Failure, codes.Failure, resets.Failure, OSError, ValueError) as failure:
         print(f"convert.py: {failure}", file=sys.stderr)
         return 1
 
@@ -222,6 +227,8 @@ def main():
     print(f"cpu_s = {cpu:.1f}")
     for name in RECORDS:
         print(f"{name} = {codes.number(records[name])}")
+    for name, value in reset.items():
+        print(f"{name} = {codes.number(value)}")
     return 0
 
 

@@ -19,11 +19,13 @@ Vinn inn_s 0 {vicm - uin*vref/2}
 Rinn inn_s vinn 1k
 
 * ngspice's default tolerances: at reltol = 5e-3 the code moved by 5 LSB
-* The trapezoidal rule, for CI's CPU budget: Gear costs a quarter more here. rst_peak_pct
-* shows a flip of clkgen's reset latch, which the rule's ringing caused in shorter benches.
+* The trapezoidal rule, for CI's CPU budget: Gear costs a quarter more here. The reset
+* check after the run shows a flip of clkgen's reset latch, which the rule's ringing caused
+* in shorter benches.
 .tran 2n 279.6u 0 50n
 .save v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4)
 + v(code3) v(code2) v(code1) v(code0) v(vdd) v(xcore.rst) v(xcore.o1p) v(xcore.o1n) v(xcore.o2p) v(xcore.o2n) i(vdd)
++ v(xcore.p1)
 
 .control
 run
@@ -42,12 +44,6 @@ let v2_start_mv = 1000*v2_start
 echo "v1_start_mv = $&v1_start_mv"
 echo "v2_start_mv = $&v2_start_mv"
 
-* rst must stay low from its release to the end of the conversion; the sequencer raises it
-* again after the last clock, at 279 us
-let t_watch = t_release + 10n
-meas tran rst_peak max v(xcore.rst) from=$&t_watch to=279u
-let rst_peak_pct = 100*rst_peak/vsup
-echo "rst_peak_pct = $&rst_peak_pct"
 let time_points = length(time)
 echo "time_points = $&time_points"
 
@@ -56,8 +52,10 @@ meas tran idd avg i(vdd) from=23u to=279u
 let power_mw = -1000*vsup*idd
 echo "power_mw = $&power_mw"
 
+* rst and p1 for the reset check after the run
 set wr_singlescale
 set wr_vecnames
+wrdata rst.txt v(xcore.rst) v(xcore.p1) v(vdd)
 wrdata codes.txt v(done) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

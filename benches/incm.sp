@@ -52,14 +52,12 @@ Xcomp yp yn strobe rst dc dcb vdd 0 comp
 * Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
 .options method=gear
 .tran 2n 86.4u 0 10n
-.save v(vdd) v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi) v(rst)
+.save v(vdd) v(o1p) v(o1n) v(xint1.vgp) v(xint1.vgn) v(vcmi) v(rst) v(p1)
 
 .control
 run
 let v1 = v(o1p) - v(o1n)
 let vg = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
-meas tran vsup find v(vdd) at=1u
-let half = vsup/2
 
 * V1 in p1 of clock 16 against clock 0 of each run, over 16 b
 meas tran v1_first_mid find v1 at=30.3u
@@ -75,24 +73,6 @@ let u_mid = (v1_last_mid - v1_first_mid)*3/16
 let u_low = (v1_last_low - v1_first_low)*3/16
 let u_high = (v1_last_high - v1_first_high)*3/16
 
-* rst must stay low through each run's 17 clocks
-meas tran t_release_mid when v(rst)=$&half fall=1
-meas tran t_release_low when v(rst)=$&half fall=2
-meas tran t_release_high when v(rst)=$&half fall=3
-let t_watch = t_release_mid + 10n
-meas tran rst_peak_mid max v(rst) from=$&t_watch to=46.9u
-let t_watch = t_release_low + 10n
-meas tran rst_peak_low max v(rst) from=$&t_watch to=66.9u
-let t_watch = t_release_high + 10n
-meas tran rst_peak_high max v(rst) from=$&t_watch to=86.4u
-let rst_peak = rst_peak_mid
-if rst_peak_low > rst_peak
-  let rst_peak = rst_peak_low
-end
-if rst_peak_high > rst_peak
-  let rst_peak = rst_peak_high
-end
-
 * one LSB is 2 Vref/4096
 let lsb = 2*vref_cs/4096
 let err_mid_lsb = u_mid/lsb
@@ -101,13 +81,16 @@ let shift_high_lsb = (u_high - u_mid)/lsb
 let sum_cm_mid_mv = 1000*vg_mid
 let sum_cm_low_mv = 1000*vg_low
 let sum_cm_high_mv = 1000*vg_high
-let rst_peak_pct = 100*rst_peak/vsup
 echo "err_mid_lsb = $&err_mid_lsb"
 echo "sum_cm_mid_mv = $&sum_cm_mid_mv"
 echo "sum_cm_low_mv = $&sum_cm_low_mv"
 echo "sum_cm_high_mv = $&sum_cm_high_mv"
 echo "shift_low_lsb = $&shift_low_lsb"
 echo "shift_high_lsb = $&shift_high_lsb"
-echo "rst_peak_pct = $&rst_peak_pct"
+
+* rst and p1 for the reset check after the run
+set wr_singlescale
+set wr_vecnames
+wrdata rst.txt v(rst) v(p1) v(vdd)
 .endc
 .end

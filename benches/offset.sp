@@ -13,8 +13,10 @@ Rrefn refn_s refn 10
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
 
-* reset until the 8 us edge, then clock 0 starts; no strobe
-Vrstl rst_l 0 pwl(0 {vdd} 8.003u {vdd} 8.004u 0)
+* Reset until the 30 us edge, then clock 0 starts; no strobe. From the operating point the
+* SC-CMFB needs about 25 us to bring the output common mode to vcm, and after an 8 us reset
+* the summing nodes drifted 85 to 175 mV over the 16 clocks.
+Vrstl rst_l 0 pwl(0 {vdd} 30.003u {vdd} 30.004u 0)
 Ven en_l 0 0
 
 * zero input, 1 kohm a leg
@@ -25,8 +27,8 @@ Rinn inn_s vinn 1k
 
 * d = +1, -1, +1, ... from clock 0, changing 10 ns after each strobe time, through copies of
 * the comparator's output inverters
-Vdn dn 0 pulse(0 {vdd} 9.51u 1n 1n 999n 2u)
-Vdbn dbn 0 pulse({vdd} 0 9.51u 1n 1n 999n 2u)
+Vdn dn 0 pulse(0 {vdd} 31.51u 1n 1n 999n 2u)
+Vdbn dbn 0 pulse({vdd} 0 31.51u 1n 1n 999n 2u)
 Xdd dn d vdd 0 dbit
 Xddb dbn db vdd 0 dbit
 
@@ -42,28 +44,37 @@ Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
 * Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
 .options method=gear
-.tran 2n 24.4u 0 10n
-.save v(o1p) v(o1n) v(vdd) v(rst)
+.tran 2n 46.4u 0 10n
+.save v(o1p) v(o1n) v(vdd) v(rst) v(p1) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn)
 
 .control
 run
 let v1 = v(o1p) - v(o1n)
 
 * V1 in p1 of clock 0 and of clock 16; sixteen alternating bits cancel the references
-meas tran v1_first find v1 at=8.3u
-meas tran v1_last find v1 at=24.3u
+meas tran v1_first find v1 at=30.3u
+meas tran v1_last find v1 at=46.3u
 let vos_mv = 1000*(v1_last - v1_first)*3/16
 let v1_first_mv = 1000*v1_first
 echo "v1_first_mv = $&v1_first_mv"
 echo "vos_mv = $&vos_mv"
 
-* rst must stay low from its release to the end of the run
-meas tran vsup find v(vdd) at=1u
-let half = vsup/2
-meas tran t_release when v(rst)=$&half fall=1
-let t_watch = t_release + 10n
-meas tran rst_peak max v(rst) from=$&t_watch to=24.4u
-let rst_peak_pct = 100*rst_peak/vsup
-echo "rst_peak_pct = $&rst_peak_pct"
+* output and summing-node common modes where rst lets go, at the start of p1 of clock 0
+let out_cm = (v(o1p) + v(o1n))/2 - v(vcm)
+let sum_cm = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
+meas tran out_cm_start find out_cm at=30.02u
+meas tran sum_cm_start find sum_cm at=30.02u
+meas tran sum_cm_end find sum_cm at=46.3u
+let start_cm_mv = 1000*out_cm_start
+let sum_cm_start_mv = 1000*sum_cm_start
+let sum_cm_end_mv = 1000*sum_cm_end
+echo "start_cm_mv = $&start_cm_mv"
+echo "sum_cm_start_mv = $&sum_cm_start_mv"
+echo "sum_cm_end_mv = $&sum_cm_end_mv"
+
+* rst and p1 for the reset check after the run
+set wr_singlescale
+set wr_vecnames
+wrdata rst.txt v(rst) v(p1) v(vdd)
 .endc
 .end

@@ -50,7 +50,7 @@ Xcomp yp yn strobe rst dc dcb vdd 0 comp
 * Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
 .options method=gear
 .tran 1n 35.45u 0 5n
-.save v(vdd) v(p2) v(rst) v(o1p) v(o1n) v(refp) v(refn) v(vinp) v(vinn)
+.save v(vdd) v(p1) v(p2) v(rst) v(o1p) v(o1n) v(refp) v(refn) v(vinp) v(vinn)
 
 .control
 run
@@ -74,14 +74,14 @@ let step_mv = 1000*step_v
 let cm1 = (v(o1p) + v(o1n))/2
 meas tran out_cm find cm1 at=30.45u
 let out_cm_err_mv = 1000*(out_cm - vsup/2)
-meas tran t_release when v(rst)=$&half fall=1
-let t_watch = t_release + 10n
-meas tran rst_peak max v(rst) from=$&t_watch to=35.45u
-let rst_peak_pct = 100*rst_peak/vsup
 echo "out_cm_err_mv = $&out_cm_err_mv"
-echo "rst_peak_pct = $&rst_peak_pct"
 echo "step_mv = $&step_mv"
 echo "static_err_pct = $&static_pct"
 echo "err_pct = $&err_pct"
+
+* rst and p1 for the reset check after the run
+set wr_singlescale
+set wr_vecnames
+wrdata rst.txt v(rst) v(p1) v(vdd)
 .endc
 .end

@@ -59,11 +59,11 @@ let v1_first_mv = 1000*v1_first
 echo "v1_first_mv = $&v1_first_mv"
 echo "vos_mv = $&vos_mv"
 
-* output and summing-node common modes where rst lets go, at the start of p1 of clock 0
+* output and summing-node common modes late in the last reset p2, clear of its closing edges
 let out_cm = (v(o1p) + v(o1n))/2 - v(vcm)
 let sum_cm = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
-meas tran out_cm_start find out_cm at=30.02u
-meas tran sum_cm_start find sum_cm at=30.02u
+meas tran out_cm_start find out_cm at=29.95u
+meas tran sum_cm_start find sum_cm at=29.95u
 meas tran sum_cm_end find sum_cm at=46.3u
 let start_cm_mv = 1000*out_cm_start
 let sum_cm_start_mv = 1000*sum_cm_start

@@ -73,7 +73,7 @@ def measure(columns, resets):
     The bench's own edge at request asks for a reset, which the first p1 rising edge after
     it passes to rst. The reset then lasts the given number of clocks, so rst is expected to
     let go at the next p1 rising edge (clock 0), and to stay low from there until end. rst
-    falls within a fraction of a nanosecond of p1's rise, because p1 drives the larger load.
+    crosses vdd/2 within a nanosecond of p1 doing so, on either side.
     """
     times, rst, p1 = columns["time"], columns["rst"], columns["p1"]
     vdd = sorted(columns["vdd"])[len(columns["vdd"]) // 2]

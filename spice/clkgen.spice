@@ -127,10 +127,11 @@ XMltna lt_pd rst_l vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * a full rail from the last conversion and flipped the latch by charge sharing when p1 fell.
 * Each keeper half has two clock devices in parallel, one on an earlier and one on a later
 * copy of p1, so it turns on before the input path lets go when p1 falls and turns off only
-* after the input path has taken over when p1 rises. rst_x is never undriven.
+* after the input path has turned on when p1 rises. rst_x is never undriven.
 XMlkpa lk_pu dp1_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlkpc lk_pu ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* keeper data devices long, so the input path always wins while both drive
+* Keeper data devices long, to weaken the keeper. At the release both paths pull on rst_x for
+* about 0.2 ns, and rst_x stays below 0.3 V until dp1_tb turns the keeper off.
 XMlkpb rst_x rst_y lk_pu vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlknb rst_x rst_y lk_pd vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlkna lk_pd dp1_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

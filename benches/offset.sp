@@ -40,10 +40,17 @@ Xint2 o1p o1n vcm vcmi vbcm rst rstb p1 p1b p1d p1db p2 p2b p2d p2db
 Xsum o1p o1n o2p o2n yp yn vcm p1 p1b p2 p2b vdd 0 summer
 Xcomp yp yn strobe rst dc dcb vdd 0 comp
 
+* Both integrators start with their outputs at vcm and their SC-CMFB nodes at the settled
+* level of the typical corner. From a plain operating point the SC-CMFB takes about 25 us to
+* bring the outputs to vcm: after an 8 us reset they were 134 to 141 mV off, and the summing
+* nodes drifted 85 to 175 mV over the 16 clocks. start_cm_mv shows where the start ends up.
+.ic v(o1p)={vdd/2} v(o1n)={vdd/2} v(o2p)={vdd/2} v(o2n)={vdd/2}
+.ic v(xint1.cmfb)=0.777 v(xint2.cmfb)=0.777
+
 * Gear: the trapezoidal rule's ringing at the clock edges flipped clkgen's reset latch
 .options method=gear
 .tran 2n 24.4u 0 10n
-.save v(o1p) v(o1n) v(vdd) v(rst)
+.save v(o1p) v(o1n) v(vdd) v(rst) v(p1) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn)
 
 .control
 run
@@ -57,13 +64,22 @@ let v1_first_mv = 1000*v1_first
 echo "v1_first_mv = $&v1_first_mv"
 echo "vos_mv = $&vos_mv"
 
-* rst must stay low from its release to the end of the run
-meas tran vsup find v(vdd) at=1u
-let half = vsup/2
-meas tran t_release when v(rst)=$&half fall=1
-let t_watch = t_release + 10n
-meas tran rst_peak max v(rst) from=$&t_watch to=24.4u
-let rst_peak_pct = 100*rst_peak/vsup
-echo "rst_peak_pct = $&rst_peak_pct"
+* output and summing-node common modes late in the last reset p2, clear of its closing edges
+let out_cm = (v(o1p) + v(o1n))/2 - v(vcm)
+let sum_cm = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcmi)
+meas tran out_cm_start find out_cm at=7.95u
+meas tran sum_cm_start find sum_cm at=7.95u
+meas tran sum_cm_end find sum_cm at=24.3u
+let start_cm_mv = 1000*out_cm_start
+let sum_cm_start_mv = 1000*sum_cm_start
+let sum_cm_end_mv = 1000*sum_cm_end
+echo "start_cm_mv = $&start_cm_mv"
+echo "sum_cm_start_mv = $&sum_cm_start_mv"
+echo "sum_cm_end_mv = $&sum_cm_end_mv"
+
+* rst and p1 for the reset check after the run
+set wr_singlescale
+set wr_vecnames
+wrdata rst.txt v(rst) v(p1) v(vdd)
 .endc
 .end

@@ -17,29 +17,22 @@ Rrefn refn_s refn 10
 
 * cmfb of both integrators starts where the OTA deck found it with the outputs at vcm, so a
 * few reset clocks settle the common mode; from the operating point alone the SC-CMFB needs
-* up to 25 us. Clock 0 starts at t0.
-.param t0 = $CLOCK_ZERO
+* up to 25 us. Clock 0 starts after the first reset.
 $CMFB_IC
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
-Vrstl rst_l 0 pwl(0 {vdd} {t0 + 3n} {vdd} {t0 + 4n} 0)
 Ven en_l 0 0
 
-* d is +1 in reset, then -1, +1, -1 in clocks 0 to 2, changing 3 ns after each strobe,
-* through copies of the comparator's output inverters
-Vdn dn 0 pwl(0 0 {t0 + 503n} 0 {t0 + 504n} {vdd} {t0 + 1503n} {vdd} {t0 + 1504n} 0
-+ {t0 + 2503n} 0 {t0 + 2504n} {vdd})
-Vdbn dbn 0 pwl(0 {vdd} {t0 + 503n} {vdd} {t0 + 504n} 0 {t0 + 1503n} 0 {t0 + 1504n} {vdd}
-+ {t0 + 2503n} {vdd} {t0 + 2504n} 0)
+* Two conversions' worth of steps, each from its own reset. rst_l, d and the input follow the
+* schedule that model/characterise.py writes here. d changes 3 ns after each strobe, through
+* copies of the comparator's output inverters, and the input moves in p2 while Cs1 sits on
+* the references.
+$SCHEDULE
 Xdd dn d vdd 0 dbit
 Xddb dbn db vdd 0 dbit
 
-* u = 0 in clocks 0 and 1, +0.66 Vref in clock 2; the input moves in p2 of clock 1,
-* while Cs1 sits on the references
 * the input through 1 kohm on each side, the same source impedance as the convert deck
-Vinp inp_s 0 pwl(0 0.9 {t0 + 1.7u} 0.9 {t0 + 1.71u} {0.9 + 0.33*vref})
 Rinp inp_s vinp 1k
-Vinn inn_s 0 pwl(0 0.9 {t0 + 1.7u} 0.9 {t0 + 1.71u} {0.9 - 0.33*vref})
 Rinn inn_s vinn 1k
 
 Xbias ibias ib1 ib2 vbpc vbnc vcm vcmi vbcm vdd 0 bias
@@ -61,7 +54,7 @@ save v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 * p1 fell in clock 3.
 option method=gear
 tran 1n $STOP 0 20n
-wrdata tran.txt v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
+wrdata $OUTPUT v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 echo "characterise: done"
 .endc
 .end

@@ -1,7 +1,8 @@
 // Real-number model of the second-order CIFF loop and its CoI decimation. One
 // call of convert() runs a conversion from reset: two integrators with finite,
 // output-dependent OTA gain, a charge-transfer gain that may depend on the step,
-// offset and charge injection, kT/C and OTA noise as seeded draws, the passive
+// offset and charge injection, a step error that depends on V1 and a compression
+// of V1 as read at the output, kT/C and OTA noise as seeded draws, the passive
 // summer and the comparator with its offset. Every parameter starts ideal and is
 // overwritten by load() from a file that the characterisation writes.
 `timescale 1ns / 1ps
@@ -34,6 +35,9 @@ module adc_loop;
     real transfer2 = 1.0;
     real offset1 = 0.0;
     real injection1 = 0.0;
+    real v1_linear = 0.0;
+    real v1_square = 0.0;
+    real v1_cube = 0.0;
     real offset2 = 0.0;
     real v1_start = 0.0;
     real v2_start = 0.0;
@@ -86,6 +90,17 @@ module adc_loop;
                 return gain2[i - 1] + (gain2[i] - gain2[i - 1]) * (volts - gain2_volts[i - 1])
                        / (gain2_volts[i] - gain2_volts[i - 1]);
         return gain2[gain2_points - 1];
+    endfunction
+
+    // Input-referred step error of the first integrator against V1 at the start of the step
+    function automatic real v1_error(input real volts);
+        return v1_linear * volts + v1_square * volts * volts;
+    endfunction
+
+    // V1 as the output shows it, from the charge on Ci1; the difference cancels from one
+    // clock to the next, so it only matters where V1 is read
+    function automatic real v1_seen(input real charge);
+        return charge + v1_cube * charge * charge * charge;
     endfunction
 
     // Seeded normal draws
@@ -142,7 +157,7 @@ module adc_loop;
         real y;
         real d;
         real x;
-        real v1_next;
+        real charge1;
         real b;
         real c1;
 
@@ -158,6 +173,7 @@ module adc_loop;
         flicker2 = noise_on != 0.0 ? ota2_flicker_rms * normal() : 0.0;
 
         v1 = v1_start;
+        charge1 = v1_start - v1_cube * v1_start * v1_start * v1_start;
         v2 = v2_start;
         for (int k = 0; k < clocks; k++) begin
             // Summer and comparator
@@ -166,9 +182,9 @@ module adc_loop;
             d = bits[k] ? 1.0 : -1.0;
 
             // First integrator
-            x = u * vref + offset1 + injection1 + flicker1 - d * vref;
+            x = u * vref + offset1 + injection1 + v1_error(v1) + flicker1 - d * vref;
             if (noise_on != 0.0) x += sample1_rms * normal();
-            v1_next = v1 - b * v1 / ota1_gain(v1)
+            charge1 = charge1 - b * v1 / ota1_gain(v1)
                       + transfer1 * b * (1.0 + transfer1_slope * (x < 0.0 ? -x : x)) * x;
 
             // Second integrator
@@ -176,7 +192,7 @@ module adc_loop;
             if (noise_on != 0.0) x += sample2_rms * normal();
             v2 = v2 - c1 * v2 / ota2_gain(v2) + transfer2 * c1 * x;
 
-            v1 = v1_next;
+            v1 = v1_seen(charge1);
         end
         decimate(clocks);
     endtask
@@ -232,6 +248,9 @@ module adc_loop;
                     "transfer2": transfer2 = value;
                     "offset1": offset1 = value;
                     "injection1": injection1 = value;
+                    "v1_linear": v1_linear = value;
+                    "v1_square": v1_square = value;
+                    "v1_cube": v1_cube = value;
                     "offset2": offset2 = value;
                     "v1_start": v1_start = value;
                     "v2_start": v2_start = value;

@@ -21,13 +21,65 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Step transient: clock 0 starts at 16 us (16 reset clocks), V1[k] and V2[k] are read in p1 of clock k, each
-# as the mean over a window of p1.
+# Step transients: two runs from the same 16 reset clocks, clock 0 at CLOCK_ZERO. V1[k] and
+# V2[k] are read in p1 of clock k as the mean over a window of p1. The first step of each run
+# is +Vref or -Vref at zero input from reset, and d holds its clock-0 value through the reset,
+# so neither sees a d change. Each run then walks V1 through +-0.3 and +-0.6 V and back to
+# zero, and the minus run ends with a +1.66 Vref step.
 CLOCK_ZERO = 16e-6
-STOP = CLOCK_ZERO + 3.5e-6
 CLOCK = 1e-6
 READ_WINDOW = (0.2e-6, 0.47e-6)
-STEP_BITS = (-1, 1, -1)
+STEP_RUNS = (
+    {"name": "plus", "bits": (-1, -1, 1, 1), "inputs": (0, 0, 0, 0)},
+    {"name": "minus", "bits": (1, 1, -1, -1, 1, -1), "inputs": (0, 0, 0, 0, 0, 0.66)},
+)
+
+# Largest step error that the fitted V1 term may leave, input-referred
+V1_FIT_LIMIT = 60e-6
+
+# The input moves in p2 of the clock before it is sampled, and its edge couples into that
+# clock's step by up to 130 uV at the input, so no fit uses that step. In a conversion the
+# input holds still.
+
+
+def stop_time(run):
+    return CLOCK_ZERO + (len(run["bits"]) + 0.5) * CLOCK
+
+
+def schedule_lines(run):
+    """rst_l, d and the input of one step run as PWL sources."""
+    def level(high):
+        return "{vdd}" if high else "0"
+
+    # d of clock k changes 3 ns after its strobe
+    d_points = [(0.0, run["bits"][0])]
+    for clock, bit in enumerate(run["bits"]):
+        if bit != d_points[-1][1]:
+            moment = CLOCK_ZERO + clock * CLOCK + 503e-9
+            d_points += [(moment, d_points[-1][1]), (moment + 1e-9, bit)]
+
+    # the input for clock k moves in p2 of clock k - 1
+    u_points = [(0.0, 0.0)]
+    for clock, value in enumerate(run["inputs"]):
+        if value != u_points[-1][1]:
+            moment = CLOCK_ZERO + (clock - 1) * CLOCK + 0.7e-6
+            u_points += [(moment, u_points[-1][1]), (moment + 10e-9, value)]
+
+    # rst_l falls just after clock 0 begins, so rst follows at the start of its p1
+    rst_points = [(0.0, True), (CLOCK_ZERO + 3e-9, True), (CLOCK_ZERO + 4e-9, False)]
+
+    def pwl(name, nodes, points, value):
+        pairs = " ".join(f"{moment:.9g} {value(level_value)}" for moment, level_value in points)
+        return f"{name} {nodes} pwl({pairs})"
+
+    return "\n".join([
+        pwl("Vrstl", "rst_l 0", rst_points, level),
+        pwl("Vdn", "dn 0", d_points, lambda bit: level(bit < 0)),
+        pwl("Vdbn", "dbn 0", d_points, lambda bit: level(bit > 0)),
+        pwl("Vinp", "inp_s 0", u_points, lambda u: f"{{0.9 + {u / 2!r}*vref}}"),
+        pwl("Vinn", "inn_s 0", u_points, lambda u: f"{{0.9 - {u / 2!r}*vref}}"),
+    ]) + "\n"
+
 
 # Settled common mode: every read within this of vdd/2, and still by this much at the end
 CM_TOLERANCE = 10e-3
@@ -137,11 +189,11 @@ def network_lines(groups):
 
 # Running the deck
 
-def fill(template, workdir, replacements):
+def fill(template, workdir, replacements, name=None):
     text = template.read_text()
     for key, value in replacements:
         text = text.replace(key, value)
-    deck = workdir / template.name
+    deck = workdir / (name or template.name)
     deck.write_text(text)
     return deck
 
@@ -293,7 +345,57 @@ def ota_noise(input_path, sum_path, clocks, uniform):
             "flicker_rms": flicker_rms, "density_1k": at(1e3), "density_100k": at(1e5)}
 
 
-def step_transient(path, gains1, gains2, b, c1):
+def same_state_offset(plus, minus):
+    """vos,1 + qinj,1 from a positive and a negative step, (drive, step) each, from one state.
+
+    Both steps are b t (drive + offset), so the offset is where the line through them crosses
+    zero step. Also returns the step per volt of drive.
+    """
+    (drive_plus, step_plus), (drive_minus, step_minus) = plus, minus
+    if not (drive_plus > 0 > drive_minus and step_plus > 0 > step_minus):
+        raise Failure("the same-state steps are not one positive and one negative step")
+    offset = (step_minus * drive_plus - step_plus * drive_minus) / (step_plus - step_minus)
+    scale = (step_plus - step_minus) / (drive_plus - drive_minus)
+    return offset, scale
+
+
+def fit_v1_term(starts, ends, drives, steps, offset):
+    """The first integrator's step error against V1, from steps at zero input.
+
+    Each step is s (drive + offset + a V1 + c V1^2) + h (V1'^3 - V1^3), with V1 and V1' at its
+    start and end. The first part adds up over a conversion. The second is a compression of V1
+    as read at the output, which cancels from one step to the next, but a fit without it puts
+    its share on a and c. The offset comes from the same-state steps, so a constant error
+    cannot reach the other terms.
+    """
+    starts = numpy.asarray(starts, dtype=float)
+    ends = numpy.asarray(ends, dtype=float)
+    drives = numpy.asarray(drives, dtype=float)
+    steps = numpy.asarray(steps, dtype=float)
+    if len(starts) < 6 or numpy.ptp(starts) < 0.9:
+        raise Failure("too few steps, or too narrow a V1 range, for the V1 term")
+    design = numpy.column_stack([drives + offset, starts, starts ** 2, ends ** 3 - starts ** 3])
+    coefficients, *_ = numpy.linalg.lstsq(design, steps, rcond=None)
+    scale = coefficients[0]
+    residual = float(numpy.max(numpy.abs(steps - design @ coefficients)) / scale)
+    if not residual <= V1_FIT_LIMIT:
+        raise Failure(f"the V1 term leaves {1e6 * residual:.1f} uV, more than "
+                      f"{1e6 * V1_FIT_LIMIT:.0f} uV")
+    return {"scale": float(scale), "linear": float(coefficients[1] / scale),
+            "square": float(coefficients[2] / scale), "cube": float(coefficients[3]),
+            "residual": residual, "v1": [float(value) for value in starts],
+            "v1_end": [float(value) for value in ends],
+            "errors": [float(value) for value in steps / scale - drives - offset]}
+
+
+def v1_term(term, start, end):
+    """The fitted V1 term of one step, in volts of V1."""
+    added = term["scale"] * (term["linear"] * start + term["square"] * start ** 2)
+    return added + term["cube"] * (end ** 3 - start ** 3)
+
+
+def read_step_run(path, run, gains1, gains2, b, c1):
+    """V1, V2 and the input in p1 of every clock of one step run, and its steps."""
     columns = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(rst)", "v(vdd)", "v(vinp)", "v(vinn)",
                "v(refp)", "v(refn)"]
     table = read_columns(path, columns)
@@ -315,7 +417,7 @@ def step_transient(path, gains1, gains2, b, c1):
         return float(numpy.trapezoid(table[name][inside], time[inside])
                      / (time[inside][-1] - time[inside][0]))
 
-    clocks = range(len(STEP_BITS) + 1)
+    clocks = range(len(run["bits"]) + 1)
     moments = [CLOCK_ZERO + k * CLOCK + READ_WINDOW[1] for k in clocks]
     vdd = at("v(vdd)", moments[0])
     if at("v(rst)", CLOCK_ZERO - 0.1e-6) < vdd / 2:
@@ -350,29 +452,56 @@ def step_transient(path, gains1, gains2, b, c1):
     def leak(volts, table, coefficient):
         return coefficient * volts / float(numpy.interp(volts, table["volts"], table["gains"]))
 
-    steps = [v1[k + 1] - v1[k] + leak(v1[k], gains1, b) for k in range(len(STEP_BITS))]
-    drives = [u[k] - STEP_BITS[k] * vref for k in range(len(STEP_BITS))]
+    steps = []
+    for k, (bit, nominal) in enumerate(zip(run["bits"], run["inputs"])):
+        moves = k + 1 < len(run["inputs"]) and run["inputs"][k + 1] != nominal
+        steps.append({
+            "run": run["name"], "clock": k, "bit": bit, "nominal_input": nominal,
+            "input_moves": moves,
+            "v1": v1[k], "v1_end": v1[k + 1], "v2": v2[k], "drive": u[k] - bit * vref,
+            "step": v1[k + 1] - v1[k] + leak(v1[k], gains1, b),
+            "step2": v2[k + 1] - v2[k] + leak(v2[k], gains2, c1),
+        })
+    return {"v1": v1, "v2": v2, "u": u, "vref": vref, "vdd": vdd, "steps": steps,
+            "cm_worst": max(cm, key=abs)}
 
-    # Offset from the +Vref and -Vref steps at zero input, then gain against step size
-    offset = vref * (steps[0] + steps[1]) / (steps[0] - steps[1])
-    ratios = [steps[k] / (b * (drives[k] + offset)) for k in range(len(STEP_BITS))]
-    sizes = [abs(drives[k] + offset) for k in range(len(STEP_BITS))]
+
+def step_figures(runs, b, c1):
+    """Offset, V1 term and transfer gains from the step runs."""
+    steps = [step for run in runs for step in run["steps"] if not step["input_moves"]]
+
+    # Offset from the first step of each run, both from the same reset state
+    firsts = [run["steps"][0] for run in runs]
+    plus = [step for step in firsts if step["drive"] > 0]
+    minus = [step for step in firsts if step["drive"] < 0]
+    if len(plus) != 1 or len(minus) != 1:
+        raise Failure("the step runs do not begin with one step each way")
+    offset, scale = same_state_offset((plus[0]["drive"], plus[0]["step"]),
+                                      (minus[0]["drive"], minus[0]["step"]))
+
+    # V1 term from the steps at zero input
+    unit = [step for step in steps if step["nominal_input"] == 0]
+    term = fit_v1_term([step["v1"] for step in unit], [step["v1_end"] for step in unit],
+                       [step["drive"] for step in unit], [step["step"] for step in unit], offset)
+
+    # Gain against step size, once the V1 term is out of every step
+    ratios = [(step["step"] - v1_term(term, step["v1"], step["v1_end"]))
+              / (b * (step["drive"] + offset))
+              for step in steps]
+    sizes = [abs(step["drive"] + offset) for step in steps]
+    if max(sizes) - min(sizes) < 0.1:
+        raise Failure("the step runs hold no step of another size")
     slope, transfer = numpy.polyfit(sizes, ratios, 1)
-    residual = max(abs(r - (transfer + slope * s)) for r, s in zip(ratios, sizes))
+    residual = max(abs(r - (transfer + slope * size)) for r, size in zip(ratios, sizes))
 
     # Second integrator: its steps against V1
-    second = []
-    for k in range(len(STEP_BITS)):
-        if abs(v1[k]) > 0.1:
-            step = v2[k + 1] - v2[k] + leak(v2[k], gains2, c1)
-            second.append(step / (c1 * v1[k]))
+    second = [step["step2"] / (c1 * step["v1"]) for step in steps if abs(step["v1"]) > 0.1]
     if not second:
-        raise Failure(f"{path}: no clock with V1 large enough to read the second integrator")
+        raise Failure("no clock with V1 large enough to read the second integrator")
 
-    return {"v1": v1, "v2": v2, "u": u, "vref": vref, "vdd": vdd, "steps": steps,
-            "drives": drives, "offset": offset, "transfer": float(transfer),
+    return {"offset": offset, "scale": scale, "v1_term": term, "transfer": float(transfer),
             "transfer_slope": float(slope / transfer), "fit_residual": float(residual),
-            "transfer2": float(numpy.mean(second)), "cm_worst": max(cm, key=abs)}
+            "transfer2": float(numpy.mean(second))}
 
 
 def characterise(workdir, header, netlist, clocks=256, timeout=600):
@@ -390,9 +519,11 @@ def characterise(workdir, header, netlist, clocks=256, timeout=600):
     cmfb = read_columns(workdir / "cmfb_op.txt", ["v(f1cm)", "v(f2cm)", "v(polyout)"])
     check_resistor_noise(workdir / "noise_poly.txt", float(cmfb["v(polyout)"][0]) / 1e-9)
     start = f".ic v(xint1.cmfb)={float(cmfb['v(f1cm)'][0])!r} v(xint2.cmfb)={float(cmfb['v(f2cm)'][0])!r}"
-    deck = fill(STEP_DECK, workdir, common + [("$CLOCK_ZERO", f"{CLOCK_ZERO!r}"),
-                                              ("$STOP", f"{STOP!r}"), ("$CMFB_IC", start)])
-    run_ngspice(workdir, deck, timeout)
+    for run in STEP_RUNS:
+        deck = fill(STEP_DECK, workdir, common + [
+            ("$STOP", f"{stop_time(run)!r}"), ("$CMFB_IC", start), ("$SCHEDULE", schedule_lines(run)),
+            ("$OUTPUT", f"tran_{run['name']}.txt")], name=f"characterise_step_{run['name']}.sp")
+        run_ngspice(workdir, deck, timeout)
 
     units = read_columns(workdir / "units.txt", [f"cunit{i}" for i in range(len(sizes))])
     unit_value = {size: float(units[f"cunit{i}"][0]) for i, size in enumerate(sizes)}
@@ -406,13 +537,16 @@ def characterise(workdir, header, netlist, clocks=256, timeout=600):
                        uniform=False)
     noise2 = ota_noise(workdir / "noise_ota2_input.txt", workdir / "noise_ota2_sum.txt", clocks,
                        uniform=True)
-    step = step_transient(workdir / "tran.txt", gains1, gains2, b, c1)
+    runs = [read_step_run(workdir / f"tran_{run['name']}.txt", run, gains1, gains2, b, c1)
+            for run in STEP_RUNS]
+    step = step_figures(runs, b, c1)
+    reset_run = next(run for spec, run in zip(STEP_RUNS, runs) if spec["bits"][0] > 0)
 
     # In the integrator the summing node carries minus the OTA's input offset
     offset1 = -gains1["offset"]
     offset2 = -gains2["offset"]
     params = {
-        "vref": step["vref"],
+        "vref": runs[0]["vref"],
         "cs1": value["cs1"], "ci1": value["ci1"], "cs2": value["cs2"], "ci2": value["ci2"],
         "a1": value["sum1"] / (value["sum1"] + value["sum2"]),
         "a2": value["sum2"] / (value["sum1"] + value["sum2"]),
@@ -422,8 +556,11 @@ def characterise(workdir, header, netlist, clocks=256, timeout=600):
         "offset1": offset1,
         "injection1": step["offset"] - offset1,
         "offset2": offset2,
-        "v1_start": step["v1"][0],
-        "v2_start": step["v2"][0],
+        "v1_square": step["v1_term"]["square"],
+        "v1_linear": step["v1_term"]["linear"],
+        "v1_cube": step["v1_term"]["cube"],
+        "v1_start": reset_run["v1"][0],
+        "v2_start": reset_run["v2"][0],
         "temperature": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "ota1_white_rms": noise1["white_rms"],
         "ota1_flicker_rms": noise1["flicker_rms"],
@@ -431,7 +568,8 @@ def characterise(workdir, header, netlist, clocks=256, timeout=600):
         "ota2_flicker_rms": noise2["flicker_rms"],
     }
     record = {"capacitors": value, "b": b, "c1": c1, "gains1": gains1, "gains2": gains2,
-              "noise1": noise1, "noise2": noise2, "step": step}
+              "noise1": noise1, "noise2": noise2, "step": step,
+              "step_runs": runs}
     return params, record
 
 

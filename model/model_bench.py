@@ -12,6 +12,9 @@ import subprocess
 import sys
 import tempfile
 
+# numpy's BLAS would start a thread a core
+os.environ["OMP_NUM_THREADS"] = "1"
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import characterise  # noqa: E402
@@ -33,6 +36,7 @@ NOISE_CONVERSIONS = 2000
 NOISE_SEED = 1
 CLOCKS = 256
 SHORT_CLOCKS = 192
+V1_TERM_VOLTS = 0.6
 
 
 # Model runs
@@ -182,6 +186,13 @@ def figures(workdir, params_path, vref):
     }
 
 
+def v1_term_uv(params):
+    """The first integrator's step error at V1 = +-0.6 V, input-referred, the larger end."""
+    ends = [params["v1_linear"] * volts + params["v1_square"] * volts ** 2
+            for volts in (-V1_TERM_VOLTS, V1_TERM_VOLTS)]
+    return 1e6 * max(ends, key=abs)
+
+
 # Entry points
 
 def command_figures(arguments):
@@ -194,6 +205,7 @@ def command_figures(arguments):
     (workdir / "model_cpu.txt").write_text(f"cpu_seconds {cpu_seconds():.1f}\n")
     # the first integrator's systematic offset, vos,1 + qinj,1, input-referred
     results["offset_uv"] = 1e6 * (params["offset1"] + params["injection1"])
+    results["v1_term_uv"] = v1_term_uv(params)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 

@@ -266,3 +266,207 @@ def test_resistor_noise_check(tmp_path, monkeypatch):
     path.write_text("frequency onoise_spectrum\n1000 0\n")
     with pytest.raises(characterise.Failure):
         characterise.check_resistor_noise(path, 1e5)
+
+
+# Step runs of the first integrator
+
+FLAT_GAIN = {"volts": [-1.0, 1.0], "gains": [1e12, 1e12]}
+STEP_COLUMNS = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(rst)", "v(vdd)", "v(vinp)", "v(vinn)",
+                "v(refp)", "v(refn)"]
+
+
+def synthetic_run(path, run, offset=0.0, square=0.0, linear=0.0, cube=0.0, gain=1.0, b=1 / 3,
+                  c1=0.5, vref=0.9, drop=None):
+    """A step run's transient with V1 and V2 held flat in every clock, by the loop equations."""
+    charge = 0.0
+    v1 = [0.0]
+    v2 = [0.0]
+    for bit, u in zip(run["bits"], run["inputs"]):
+        error = linear * v1[-1] + square * v1[-1] ** 2
+        v2.append(v2[-1] + c1 * v1[-1])
+        charge += gain * b * (u * vref + offset + error - bit * vref)
+        v1.append(charge + cube * charge ** 3)
+    stop = characterise.stop_time(run)
+    time = numpy.arange(0.0, stop + 1e-12, 10e-9)
+    clock = numpy.floor((time - characterise.CLOCK_ZERO) / characterise.CLOCK).astype(int)
+    index = numpy.clip(clock, 0, len(v1) - 1)
+    first = numpy.array(v1)[index]
+    second = numpy.array(v2)[index]
+    inputs = numpy.array((0.0,) + tuple(run["inputs"]) + (run["inputs"][-1],))[
+        numpy.clip(clock + 1, 0, len(run["inputs"]))]
+    rst = numpy.where(time < characterise.CLOCK_ZERO + 10e-9, 1.8, 0.0)
+    columns = {
+        "v(o1p)": 0.9 + first / 2, "v(o1n)": 0.9 - first / 2,
+        "v(o2p)": 0.9 + second / 2, "v(o2n)": 0.9 - second / 2,
+        "v(rst)": rst, "v(vdd)": numpy.full_like(time, 1.8),
+        "v(vinp)": 0.9 + inputs * vref / 2, "v(vinn)": 0.9 - inputs * vref / 2,
+        "v(refp)": numpy.full_like(time, 0.9 + vref / 2),
+        "v(refn)": numpy.full_like(time, 0.9 - vref / 2),
+    }
+    names = [name for name in STEP_COLUMNS if name != drop]
+    rows = ["time " + " ".join(names)]
+    for i, moment in enumerate(time):
+        rows.append(f"{float(moment)!r} " + " ".join(f"{float(columns[name][i])!r}" for name in names))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def synthetic_figures(tmp_path, **errors):
+    runs = []
+    for run in characterise.STEP_RUNS:
+        path = tmp_path / f"tran_{run['name']}.txt"
+        synthetic_run(path, run, **errors)
+        runs.append(characterise.read_step_run(path, run, FLAT_GAIN, FLAT_GAIN, 1 / 3, 0.5))
+    return characterise.step_figures(runs, 1 / 3, 0.5)
+
+
+def test_same_state_offset_of_known_steps():
+    offset, scale = characterise.same_state_offset((0.9, 0.3 * 1.001 + 20e-6),
+                                                   (-0.9, -0.3 * 1.001 + 20e-6))
+    assert offset == pytest.approx(20e-6 / (0.3 * 1.001 / 0.9), rel=1e-6)
+    assert scale == pytest.approx(0.3 * 1.001 / 0.9, rel=1e-9)
+    offset, _ = characterise.same_state_offset((0.9, 0.3 - 20e-6), (-0.9, -0.3 - 20e-6))
+    assert offset == pytest.approx(-60e-6, rel=1e-6)
+    with pytest.raises(characterise.Failure):
+        characterise.same_state_offset((-0.9, -0.3), (0.9, 0.3))
+
+
+def test_offset_does_not_leak_into_the_v1_term(tmp_path):
+    figures = synthetic_figures(tmp_path, offset=60e-6)
+    assert figures["offset"] == pytest.approx(60e-6, abs=0.5e-6)
+    assert abs(figures["v1_term"]["square"]) < 2e-6
+    assert abs(figures["v1_term"]["linear"]) < 1e-6
+    assert figures["transfer"] == pytest.approx(1.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("square", [500e-6, -500e-6])
+def test_v1_term_of_a_pure_square(tmp_path, square):
+    # 500 uV/V^2 is 180 uV at 0.6 V; the same-state steps start from zero, so no offset
+    figures = synthetic_figures(tmp_path, square=square)
+    assert figures["offset"] == pytest.approx(0.0, abs=0.5e-6)
+    assert figures["v1_term"]["square"] == pytest.approx(square, rel=0.02)
+    assert abs(figures["v1_term"]["linear"]) < 2e-6
+    assert figures["v1_term"]["residual"] < 2e-6
+
+
+def test_v1_term_keeps_odd_and_even_apart(tmp_path):
+    figures = synthetic_figures(tmp_path, offset=-30e-6, square=300e-6, linear=-100e-6)
+    assert figures["offset"] == pytest.approx(-30e-6, abs=0.5e-6)
+    assert figures["v1_term"]["square"] == pytest.approx(300e-6, rel=0.02)
+    assert figures["v1_term"]["linear"] == pytest.approx(-100e-6, rel=0.02)
+
+
+def test_v1_term_of_a_compression_stays_out_of_the_sum(tmp_path):
+    # A V1 read 1000 uV/V^3 low at the output only moves where each step seems to end
+    figures = synthetic_figures(tmp_path, offset=20e-6, cube=-1000e-6)
+    assert figures["v1_term"]["cube"] == pytest.approx(-1000e-6, rel=0.02)
+    assert abs(figures["v1_term"]["square"]) < 2e-6
+    assert abs(figures["v1_term"]["linear"]) < 2e-6
+    assert figures["offset"] == pytest.approx(20e-6, abs=0.5e-6)
+
+
+def test_v1_fit_with_a_large_residual_is_refused():
+    starts = [0.0, 0.3, 0.6, 0.3, 0.0, -0.3, -0.6, -0.3]
+    ends = [0.3, 0.6, 0.3, 0.0, -0.3, -0.6, -0.3, 0.0]
+    drives = [0.9, 0.9, -0.9, -0.9, -0.9, -0.9, 0.9, 0.9]
+    scatter = [0, 200e-6, -200e-6, 200e-6, 0, -200e-6, 200e-6, -200e-6]
+    steps = [(drive + error) / 3 for drive, error in zip(drives, scatter)]
+    with pytest.raises(characterise.Failure):
+        characterise.fit_v1_term(starts, ends, drives, steps, 0.0)
+    quiet = [drive / 3 for drive in drives]
+    term = characterise.fit_v1_term(starts, ends, drives, quiet, 0.0)
+    assert abs(term["square"]) < 1e-9
+    assert term["scale"] == pytest.approx(1 / 3, rel=1e-9)
+    with pytest.raises(characterise.Failure):
+        characterise.fit_v1_term(starts[:4], ends[:4], drives[:4], quiet[:4], 0.0)
+
+
+@pytest.mark.parametrize("drop", ["v(o1n)", "v(rst)", "v(vinp)"])
+def test_step_run_without_a_column_fails(tmp_path, drop):
+    run = characterise.STEP_RUNS[0]
+    path = tmp_path / "tran.txt"
+    synthetic_run(path, run, drop=drop)
+    with pytest.raises(characterise.Failure):
+        characterise.read_step_run(path, run, FLAT_GAIN, FLAT_GAIN, 1 / 3, 0.5)
+
+
+def test_garbled_step_run_fails(tmp_path):
+    run = characterise.STEP_RUNS[0]
+    path = tmp_path / "tran.txt"
+    synthetic_run(path, run)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1) if "e" in lines[500] else lines[500] + " 1"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(characterise.Failure):
+        characterise.read_step_run(path, run, FLAT_GAIN, FLAT_GAIN, 1 / 3, 0.5)
+    with pytest.raises(characterise.Failure):
+        characterise.read_step_run(tmp_path / "none.txt", run, FLAT_GAIN, FLAT_GAIN, 1 / 3, 0.5)
+
+
+def test_step_runs_that_start_the_same_way_fail(tmp_path):
+    run = characterise.STEP_RUNS[0]
+    path = tmp_path / "tran.txt"
+    synthetic_run(path, run)
+    read = characterise.read_step_run(path, run, FLAT_GAIN, FLAT_GAIN, 1 / 3, 0.5)
+    with pytest.raises(characterise.Failure):
+        characterise.step_figures([read, read], 1 / 3, 0.5)
+
+
+def test_schedule_follows_the_run():
+    run = {"name": "test", "bits": (1, -1, -1), "inputs": (0, 0, 0.5)}
+    lines = characterise.schedule_lines(run).splitlines()
+    sources = {line.split()[0]: line for line in lines}
+    # d is +1 through reset and clock 0 (dn low), then -1 from 3 ns after the strobe of clock 1
+    assert sources["Vdn"].startswith("Vdn dn 0 pwl(0 0 1.7503e-05 0 1.7504e-05 {vdd})")
+    assert sources["Vdbn"].startswith("Vdbn dbn 0 pwl(0 {vdd} 1.7503e-05 {vdd} 1.7504e-05 0)")
+    # the input moves in p2 of clock 1, ahead of the clock that samples it
+    assert "1.77e-05 {0.9 + 0.0*vref} 1.771e-05 {0.9 + 0.25*vref}" in sources["Vinp"]
+    assert "{0.9 - 0.25*vref}" in sources["Vinn"]
+    assert sources["Vrstl"] == "Vrstl rst_l 0 pwl(0 {vdd} 1.6003e-05 {vdd} 1.6004e-05 0)"
+
+
+# The V1 term in the model
+
+@pytest.mark.parametrize("start", [0.6, -0.6])
+def test_v1_term_moves_v1_by_its_equation(tmp_path, start):
+    # Two clocks from V1[0] = start: V2[2] = c1 (2 V1[0] + b x[0]), with the term inside x[0],
+    # so the estimate moves by 2048 e(V1[0]) / Vref
+    params = tmp_path / "params.txt"
+    params.write_text(f"v1_start {start}\n")
+    plain = model_bench.run_model(tmp_path, inputs=[0.1], clocks=2, params=params)[0]
+    params.write_text(f"v1_start {start}\nv1_square 1e-3\nv1_linear 2e-4\n")
+    moved = model_bench.run_model(tmp_path, inputs=[0.1], clocks=2, params=params)[0]
+    error = 1e-3 * start ** 2 + 2e-4 * start
+    assert moved["estimate"] - plain["estimate"] == pytest.approx(2048 * error / 0.9, rel=1e-6)
+
+
+def test_v1_compression_moves_only_the_read_value(tmp_path):
+    # From V1[0] = 0.6 V as read, the charge starts 0.216 h lower, and V1[1] is read h q^3
+    # above its charge q; V2[2] holds both
+    cube = 1e-3
+    params = tmp_path / "params.txt"
+    params.write_text("v1_start 0.6\n")
+    plain = model_bench.run_model(tmp_path, inputs=[0.1], clocks=2, params=params)[0]
+    params.write_text(f"v1_start 0.6\nv1_cube {cube}\n")
+    moved = model_bench.run_model(tmp_path, inputs=[0.1], clocks=2, params=params)[0]
+    charge = 0.6 - cube * 0.216 + (0.1 - 1.0) * 0.9 / 3
+    shift = charge + cube * charge ** 3 - (0.6 + (0.1 - 1.0) * 0.9 / 3)
+    assert moved["estimate"] - plain["estimate"] == pytest.approx(2048 * shift / 0.3, rel=1e-6)
+
+
+def test_v1_square_acts_on_a_conversion(tmp_path):
+    # An even term only adds, so it pulls every code the same way as a positive offset
+    inputs = [-0.5, 0.0, 0.5]
+    plain = model_bench.run_model(tmp_path, inputs=inputs)
+    params = tmp_path / "params.txt"
+    params.write_text("v1_square 2e-3\n")
+    moved = model_bench.run_model(tmp_path, inputs=inputs, params=params)
+    for a, b in zip(plain, moved):
+        assert 0.05 < b["estimate"] - a["estimate"] < 2.0
+
+
+@pytest.mark.parametrize("linear, expected", [(1e-4, 1e-4 * 0.6 + 1e-4 * 0.36),
+                                              (-3e-4, -3e-4 * -0.6 + 1e-4 * 0.36)])
+def test_v1_term_figure_takes_the_larger_end(linear, expected):
+    # e(+0.6) and e(-0.6) differ by the odd part; the figure is the one of larger size
+    params = {"v1_linear": linear, "v1_square": 1e-4}
+    assert model_bench.v1_term_uv(params) == pytest.approx(1e6 * expected)

@@ -21,12 +21,12 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# Step transients: two runs from the same 16 reset clocks, clock 0 at CLOCK_ZERO. V1[k] and
+# Step transients: two runs from the same 12 reset clocks, clock 0 at CLOCK_ZERO. V1[k] and
 # V2[k] are read in p1 of clock k as the mean over a window of p1. The first step of each run
 # is +Vref or -Vref at zero input from reset, and d holds its clock-0 value through the reset,
 # so neither sees a d change. Each run then walks V1 through +-0.3 and +-0.6 V and back to
 # zero, and the minus run ends with a +1.66 Vref step.
-CLOCK_ZERO = 16e-6
+CLOCK_ZERO = 12e-6
 CLOCK = 1e-6
 READ_WINDOW = (0.2e-6, 0.47e-6)
 STEP_RUNS = (

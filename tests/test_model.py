@@ -411,7 +411,8 @@ def test_step_runs_that_start_the_same_way_fail(tmp_path):
         characterise.step_figures([read, read], 1 / 3, 0.5)
 
 
-def test_schedule_follows_the_run():
+def test_schedule_follows_the_run(monkeypatch):
+    monkeypatch.setattr(characterise, "CLOCK_ZERO", 16e-6)
     run = {"name": "test", "bits": (1, -1, -1), "inputs": (0, 0, 0.5)}
     lines = characterise.schedule_lines(run).splitlines()
     sources = {line.split()[0]: line for line in lines}

@@ -34,8 +34,11 @@ STEP_RUNS = (
     {"name": "minus", "bits": (1, 1, -1, -1, 1, -1), "inputs": (0, 0, 0, 0, 0, 0.66)},
 )
 
-# Largest step error that the fitted V1 term may leave, input-referred
-V1_FIT_LIMIT = 60e-6
+# Largest step error that the fitted V1 term may leave, input-referred. Single steps stray
+# from the fit by up to about 130 uV with their history (the d changes before them, and the
+# common mode settling after reset), even on the schematics, so the fit is refused only well
+# beyond that.
+V1_FIT_LIMIT = 150e-6
 
 # The input moves in p2 of the clock before it is sampled, and its edge couples into that
 # clock's step by up to 130 uV at the input, so no fit uses that step. In a conversion the

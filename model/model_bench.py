@@ -187,7 +187,7 @@ def figures(workdir, params_path, vref):
 
 
 def v1_term_uv(params):
-    """The first integrator's step error at V1 = +-0.6 V, input-referred, the larger end."""
+    """The part of the step error that adds up, at V1 = +-0.6 V, input-referred, the larger end."""
     ends = [params["v1_linear"] * volts + params["v1_square"] * volts ** 2
             for volts in (-V1_TERM_VOLTS, V1_TERM_VOLTS)]
     return 1e6 * max(ends, key=abs)

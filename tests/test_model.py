@@ -368,7 +368,7 @@ def test_v1_fit_with_a_large_residual_is_refused():
     starts = [0.0, 0.3, 0.6, 0.3, 0.0, -0.3, -0.6, -0.3]
     ends = [0.3, 0.6, 0.3, 0.0, -0.3, -0.6, -0.3, 0.0]
     drives = [0.9, 0.9, -0.9, -0.9, -0.9, -0.9, 0.9, 0.9]
-    scatter = [0, 200e-6, -200e-6, 200e-6, 0, -200e-6, 200e-6, -200e-6]
+    scatter = [0, 600e-6, -600e-6, 600e-6, 0, -600e-6, 600e-6, -600e-6]
     steps = [(drive + error) / 3 for drive, error in zip(drives, scatter)]
     with pytest.raises(characterise.Failure):
         characterise.fit_v1_term(starts, ends, drives, steps, 0.0)

@@ -17,16 +17,16 @@ Rrefn refn_s refn 10
 
 * cmfb of both integrators starts where the OTA deck found it with the outputs at vcm, so a
 * few reset clocks settle the common mode; from the operating point alone the SC-CMFB needs
-* up to 25 us. Clock 0 starts after the first reset.
+* up to 25 us. Clock 0 starts after the reset.
 $CMFB_IC
 Vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 Rclk clk_s clk 50
 Ven en_l 0 0
 
-* Two conversions' worth of steps, each from its own reset. rst_l, d and the input follow the
-* schedule that model/characterise.py writes here. d changes 3 ns after each strobe, through
-* copies of the comparator's output inverters, and the input moves in p2 while Cs1 sits on
-* the references.
+* A few steps after the reset. rst_l, d and the input follow the schedule of one step run,
+* which model/characterise.py writes here. d changes 3 ns after each strobe, through copies
+* of the comparator's output inverters, and the input moves in p2 while Cs1 sits on the
+* references.
 $SCHEDULE
 Xdd dn d vdd 0 dbit
 Xddb dbn db vdd 0 dbit

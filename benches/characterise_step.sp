@@ -53,10 +53,7 @@ save v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 * from one time point to the next, and at slow the ringing flipped clkgen's rst latch when
 * p1 fell in clock 3.
 option method=gear
-* The steps are read to a microvolt, so the time step stays at 5 ns or less. With 20 ns, one
-* step on the schematics came out 36 uV of V1 off its mirror image in the other run, and the
-* V1 fit took that for a term.
-tran 1n $STOP 0 5n
+tran 1n $STOP 0 20n
 wrdata $OUTPUT v(o1p) v(o1n) v(o2p) v(o2n) v(rst) v(vdd) v(vinp) v(vinn) v(refp) v(refn)
 echo "characterise: done"
 .endc

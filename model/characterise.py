@@ -34,10 +34,10 @@ STEP_RUNS = (
     {"name": "minus", "bits": (1, 1, -1, -1, 1, -1), "inputs": (0, 0, 0, 0, 0, 0.66)},
 )
 
-# Largest step error that the fitted V1 term may leave, input-referred. Single steps stray
-# from the fit by up to about 130 uV with their history (the d changes before them, and the
-# common mode settling after reset), even on the schematics, so the fit is refused only well
-# beyond that.
+# Largest step error that the fitted V1 term may leave, input-referred. At the default
+# tolerances a single step strays by up to 130 uV (one step of the schematics at tt, which
+# moves to another step with the time step limit), so the fit is refused only beyond that.
+# With reltol = 1e-4 the same fit leaves 0.3 uV at fast, for more than twice the CPU time.
 V1_FIT_LIMIT = 150e-6
 
 # The input moves in p2 of the clock before it is sampled, and its edge couples into that

@@ -7,7 +7,9 @@ CPU time of the longest run). A second reading of the plan added the cases S1 an
 the review of the plan's second revision (input common mode, the model inside convert, the
 drawn integrator, the CI budget) added C1 to C5. P1 to P5 are repairs found after the first
 converter ran. L1 to L6 were found in a reading of the landed converter, latch, layout and
-benches, and D5 comes from the review of the plan's third revision. Each row below names the failing case, how bad it is, what was done, and the test or run
+benches, and D5 comes from the review of the plan's third revision. M1 to M8 were found in
+a reading of the assembled integrator by extraction, reruns of the step characterisation and
+the latch at a fine time step. Each row below names the failing case, how bad it is, what was done, and the test or run
 that now covers it. A run named ``signoff sim BENCH`` means ``signoff sim signoff/adc.toml
 BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as well.
 
@@ -285,3 +287,98 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - integ1 is an assembly of the two listed leaves, which stay the simulated cells of
        the converter's configuration.
      - loop1 and loop2 at every corner in signoff/adc.toml; DRC and LVS of integ1.
+   * - M1
+     - The integrator's systematic offset (58 to 72 uV) came from a +Vref step started at V1 = 0
+       and a -Vref step started at V1 = +0.3 V. From one reset state the two steps cancel
+       within 0.1 uV, and steps from V1 = +-0.3 V were about 45 uV larger than from 0, so the
+       figure looked like an error even in V1 that the model added as a constant.
+     - serious
+     - The step deck moved the input during the second step, and the drawn array couples each
+       bottom plate 0.23 fF more to the opposite summing node than to its own, so the
+       bottom plates' swing onto the new input kicked V1 by about 45 uV. The offset now comes
+       from a +Vref and a -Vref step taken from the same reset state at zero input. Steps
+       started at V1 = +-0.3 and +-0.6 V fit a term in V1 of its own (linear, square and a
+       compression of V1 as read), which the model carries as a function of V1, and the step
+       with the moving input is left out of every fit. No term even in V1 is left (at most
+       1.5 uV at 0.6 V at reltol = 1e-4).
+     - model bench at every corner: offset_uv (integrator_offset, stretch, within 50 uV) and
+       v1_term_uv (integrator_v1_term, stretch, within 50 uV); err192_lsb and inl_lsb on the
+       mended model; tests/test_model.py (same-state offset, a known V1 term recovered, a
+       large residual refused).
+   * - M2
+     - sc1 was mirrored in its array and switches but not in its channel or CMFB group: vcm ran
+       beside vgp (3,466 aF against 184 aF to vgn), vbcm beside vgn (2,495 against 144 aF),
+       and the CMFB capacitors were shifted copies (crpl 30.34 fF, crnl 32.52 fF). vcm and
+       vbcm switch onto the CMFB capacitors in every p2. ota1's input side was not mirrored
+       either (inn to vbnc 1,154 aF, inp to vbnc 42 aF).
+     - serious
+     - The channel reads the same top down with p and n swapped: the summing group
+       (vgn, tp, tn, vgp) between two vssa tracks, the CMFB group mirrored about cmfb, vcm and
+       vbcm below a third vssa track, under a met4 shield open only round the top-plate vias.
+       The n CMFB column is flipped with its risers, the input bank's tracks are mirrored with
+       bp and bn in the middle, and ota1's guard ring and grounded tracks beside the gate bars
+       are even about the pair. vgp and vgn now see 103 aF each from vcm and 87 aF each from
+       vbcm.
+     - clock_coupling row (signoff/integ1.toml); input_cm_low and input_cm_high rows; DRC and
+       LVS of ota1, sc1 and integ1.
+   * - M3
+     - The coupling row read only the ten clocks into tp, tn, vgp and vgn, and printed 1.3 aF
+       for a drawing whose vcm coupled 3.3 fF more into vgp than into vgn.
+     - serious
+     - layout/couplings.py holds a mirror map of every net of the integrator, fails on a net
+       it cannot map, and compares every coupling from a switching net (clocks, d, db and the
+       selectors, vcm, vbcm, cmfb, the CMFB plates) into a sensitive node (vinp, vinn, bp,
+       bn, tp, tn, vgp, vgn) with its mirror's. Every other coupling of a p member is printed
+       against its mirror's. The landed drawing reads 3,282 aF by this check.
+     - clock_coupling row, at most 10 aF (3.6 aF on this drawing); tests/test_couplings.py
+       (an unmirrored coupling, a swapped pair, a missing net).
+   * - M4
+     - Each rst window started 10 ns after the first fall of rst, so a latch that let go one
+       p1 edge early moved the window with it and passed, and nothing checked rst through the
+       reset clocks of convert and alternate.
+     - serious
+     - benches/resets.py counts the expected release (p1 of clock 0) from the bench's own start
+       or rst_l edge and prints the release against it, the lowest rst through each reset and
+       the highest rst after it.
+     - rst_release rows (within 5 ns), rst_hold rows (at least 90% of vdd) and rst_held rows
+       (at most 10%) for convert, alternate, offset (20 samples), settle (both
+       configurations) and incm; tests/test_resets.py, where a release one p1 edge early
+       fails.
+   * - M5
+     - The method runs that let convert and alternate keep the trapezoidal rule ran at tt and
+       slow only, with the keeper's data devices at L = 0.15 um, not on the latch that landed.
+       With a 5 ns step limit under Gear the latch flipped one time step before its clock
+       edge, so any method can step over it. At the release the keeper holds rst_x down for a
+       few tenths of a nanosecond, so the input path does not win at once.
+     - moderate
+     - The method comparison runs convert at all four corners under Gear and the trapezoidal
+       rule, and alternate under Gear at tt, on the landed latch and the drawn integrator
+       (`make method`); reset_latch_trapezoidal stays in signoff/pending until they agree.
+       The clocks bench holds a 0.5 ns step limit, raises rst_l again after five clocks and
+       judges the latch's return. clkgen's comment says what happens at the release.
+     - reset_return and reset_return_hold rows (clocks, every corner); the method runs in the
+       design notes (Simulator settings).
+   * - M6
+     - The offset bench released reset after 8 us with the output common mode 134 to 141 mV
+       off vcm, and the summing nodes drifted 85 to 175 mV off vcmi over its 16 clocks.
+     - moderate
+     - Both integrators' common-mode loops start from an initial condition at their settled
+       level, which costs less than a 30 us reset (1,110 s against 2,141 s for the 20
+       samples), and the bench prints the start common mode.
+     - offset_start_cm row (within 10 mV, 20 samples).
+   * - M7
+     - A clean-clone CI run on a loaded machine (load about 14 on 8 cores) ran convert past
+       its 38 minutes, which were 1.5 times its time, and four rows failed.
+     - moderate
+     - Every bench's minutes are at least three times its longest run in the last CI run,
+       which is written beside them.
+     - signoff/adc.toml and signoff/integ1.toml; the CI time line in the README.
+   * - M8
+     - The datasheet and design notes kept figures of earlier runs (tp/tn 60.2/59.4 fF, incm
+       +0.5 to +0.8 LSB, the 30 us resets, the start-up common mode within 2.7 mV, the model's
+       figures table) without naming them, and a known limit that the mirroring had removed.
+     - minor
+     - The figures are taken again from the CI run named beside them, and the removed limit
+       is gone.
+     - README, datasheet and design notes.
+

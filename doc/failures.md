@@ -224,3 +224,79 @@ Magic's findlabel left the box where it was when it did not find a label, so a p
 have been labelled at the previous one's place. The script now sets the box to a sentinel
 first and stops if it has not moved. signoff also refused labels of integ1 that lay only on
 the leaves' metal, so each label in the top cell has a small pad of the same metal.
+
+## An input kick read as the integrator's offset
+
+The model's vos,1 + qinj,1 came from a +Vref step started at V1 = 0 and a -Vref step started
+at V1 = +0.3 V, and the step deck moved the input during p2 of that second step. At the next
+p1 the bottom plates swung onto the new input while the summing nodes floated. In the drawn
+array each bottom plate couples 0.23 fF more to the opposite summing node than to its own
+(bp to vgn 1.955 fF, bp to vgp 1.724 fF, and the mirror on the n side), so the swing kicked V1
+by about 0.23 fF / 3.05 pF x 0.594 V = 45 uV. The offset formula read that as 59 to 72 uV of
+offset, and a later reading took it for an error growing with V1 squared. Setting those four
+couplings to their mean in a copy of the netlist removed the kick. The offset now comes from
+a +Vref and a -Vref step taken from the same reset state at zero input, and the step during
+which the input moves is left out of every fit.
+
+## Stacked channel tracks could not mirror an x mirror
+
+After the first reorder of sc1's switch channel the worst gated coupling difference was still
+94 aF. The channel's tracks are stacked in y, so a p track and its n twin lie at different
+heights and their stubs and top-plate drops differ in length. Grounded met2 posts between the
+summing and CMFB stubs, a met4 shield over the whole channel with an opening round each
+top-plate via, equal-length drops and mirrored neighbours brought it to 3.6 aF.
+
+## Input common-mode shift from tp and tn's capacitance to quiet nets
+
+tp and tn float at the input common mode in p1, so any difference between their capacitance
+to quiet nets turns the common mode into a differential charge. Two intermediate channel
+orders left them 0.60 fF and 0.27 fF apart, and incm moved to -0.27/+0.38 LSB and
++0.28/-0.18 LSB at tt (-0.34/+0.34 and +0.28/-0.30 at fast), about 0.63 LSB per fF. tp and tn
+now sit in the middle of the summing group, 0.10 fF apart.
+
+## outn shorted to the summing nodes in LVS
+
+The first order of sc1's east jogs let outn's run to its pin cross vgp's jog. The jogs now go
+in the only order in which no pin run crosses a later jog.
+
+## Wide-metal spacing at the shield's openings
+
+The met4 shield over the channel is wide metal, so its openings round the top-plate vias broke
+the wide-metal spacing rules (m4.5ab, met4.5a and b) and left a 0.05 um sliver (m4.1). Every
+opening now clears the via by 0.4 um and is closed all round.
+
+## cmfb dropped at the shield's edge
+
+cmfb's drop to its run east sat at the edge of the channel shield, and put 11 aF more into vgn
+than into vgp. It now drops 3 um past the end of the switch bank.
+
+## Unmirrored output reset switches
+
+The second pair of output reset switches (XMon2, XMop2) in the landed sc1 were copies of the
+first pair, not mirror images. They are now mirrored.
+
+## The offset bench released reset with its common mode unsettled
+
+The offset bench reset for 8 us from the operating point, and released with the output common
+mode 134 to 141 mV off vcm, while the summing nodes drifted 85 to 175 mV off vcmi over its 16
+clocks. A 30 us reset settled both within 6 mV but cost 2,141 s for the 20 samples. The bench
+now starts both integrators' common-mode loops from an initial condition at their settled
+level (outputs at vdd/2, cmfb at 0.777 V, from a nominal tt run) and prints the output common
+mode against vcm late in the last reset p2 (offset_start_cm row). vos_mv came out the same
+either way (-1.80/+2.14 mV), so the unsettled start had not moved it.
+
+## rst windows that followed an early release
+
+Each rst window started 10 ns after the first fall of rst, so a latch that let go one p1 edge
+early moved the window with it and passed (the old meas lines printed 0.075% on such a
+waveform). benches/resets.py now counts the expected release from the bench's own start or
+rst_l edge, and judges the release time, rst through the reset and rst after it. Its first
+version ended the hold window at p1's own crossing, where rst is already falling, and read
+49% on a correct waveform; the window now ends 5 ns before the expected release.
+
+## convert timed out on a loaded machine
+
+A clean-clone CI run on a machine with other decks beside it (load about 14 on 8 cores) ran
+convert at tt past its 38 minutes, and the adc configuration failed four rows. The minutes
+were 1.5 times the slow corner's time. A bench's minutes are now at least three times its
+time in the last CI run, with that time written beside them.

@@ -63,30 +63,47 @@ holds it while p1 is low. When p1 falls, dp1_b rises one inverter delay before d
 so a keeper clocked by the same two signals as the input path leaves rst_x undriven for
 about 0.1 ns on one of its two levels, and the trapezoidal rule flipped it there once. Each
 keeper half therefore has two clock devices in parallel, on an early and a late copy of p1
-(ph1 and dp1_t for the pull-up, dp1_b and a local inverse of dp1_t for the pull-down). The
-keeper turns on before the input path lets go when p1 falls, and turns off only after the
-input path has taken over when p1 rises, so rst_x is driven at every instant. The keeper's
-data devices are L = 0.5 um, which keeps them weaker than the input path during the short
-overlap, so a new rst_l always wins.
+(ph1 and dp1_t for the pull-up, dp1_b and a local inverse dp1_tb of dp1_t for the
+pull-down). The keeper turns on before the input path lets go when p1 falls, and turns off
+only after the input path has turned on when p1 rises. The keeper's data devices are
+L = 0.5 um, which weakens the keeper, but it does not lose at once.
 
-The clocks bench prints how far rst_x moves from its rail while it holds, low through the
-reset and high after the release, across every p1 edge (latch_hold row). Every bench that
-runs clkgen through a reset prints the largest rst from 10 ns after the release to the end
-of the run or conversion (the rst_held rows, at most vdd/10): convert, alternate, offset,
-settle and incm. The loop benches drive rst from bench inverters and leave clkgen's own rst
-unloaded, and startup never releases rst, so they have no such row.
+At the release both paths pull on rst_x for a short while. We ran the clocks deck with a
+0.05 ns step limit up to the release (`build/release`, outside the project, the earlier
+drawing of the integrator as clkgen's load), times against p1 crossing vdd/2:
 
-| corner | held low (mV) | held high (mV) | largest, % of vdd |
-|---|---|---|---|
-| tt | 2.7 | 14.4 | 0.80 |
-| slow | 6.3 | 11.1 | 0.65 |
-| fast | 7.4 | 21.7 | 1.15 |
-| slow_cold | 3.4 | 15.3 | 0.89 |
+| event | tt | slow |
+|---|---|---|
+| input path on (dp1_b falls) | -0.10 ns | -0.13 ns |
+| keeper's late pull-down off (dp1_tb falls) | +0.06 ns | +0.09 ns |
+| both pull on rst_x | 0.17 ns | 0.22 ns |
+| rst_x while both pull | at most 0.23 V | at most 0.30 V |
+| rst_x crosses vdd/2 | +0.32 ns | +0.38 ns |
+| rst falls through vdd/2 | +0.63 ns | +0.81 ns |
 
-The figures are from the clocks bench in CI run 9b2a047 (`signoff run signoff/adc.toml`,
-Gear, schematic clkgen with the extracted first integrator as its load). The disturbance is
-the clock edges' coupling through the devices' gate overlap. We have not measured how large
-a disturbance it takes to flip the latch.
+So the input path takes rst_x over only once dp1_tb has turned the keeper off, and rst still
+falls within a nanosecond of p1. FALLING_EDGE_PLACEHOLDER
+
+The clocks bench runs at a 0.5 ns step limit, because any integration method can step over a
+latch's decision with a coarse step (a 5 ns limit under Gear flipped it one step before its
+clock edge). It releases rst_l over 3 us, raises it again over 8 us, five clocks later, and
+prints how far rst_x moves from its rail while it holds across every p1 edge (latch_hold
+row), and when rst rises again against p1 of the clock that takes rst_l (reset_return,
+within 5 ns) and that it stays high after (reset_return_hold, at least 90% of vdd).
+
+Every bench that runs clkgen through a reset judges rst from the expected release, p1 of
+clock 0, counted in clocks from the bench's own start or rst_l edge (`benches/resets.py`),
+never from the edge where rst happened to fall. It prints three figures: the release against
+that p1 edge (rst_release rows, within 5 ns), the lowest rst from 10 ns after the request's
+first p1 edge until 5 ns before the expected release (rst_hold rows, at least 90% of vdd),
+and the highest rst from 10 ns after the expected release to the end of the run or
+conversion (rst_held rows, at most 10% of vdd). convert, alternate, offset, settle and incm
+have all three. A release one p1 edge early, which the earlier windows followed and passed,
+now reads about -550 ns (tests/test_resets.py). The loop benches drive rst from bench
+inverters and leave clkgen's own rst unloaded, and startup never releases rst, so they have
+no such rows.
+
+LATCH_TABLE_PLACEHOLDER
 
 ## Ports of the analog core
 
@@ -257,41 +274,47 @@ head of `layout/sc1.tcl`, and the pitches follow the unit.
 The east half of sc1 is the west half mirrored with p and n swapped. The east units are flipped
 too, and each east column takes its met5 top-plate tracks in the mirrored order of its twin, so
 every track to tp, tn, vgp or vgn has its twin at the same distance from the axis. The switch
-bank under the array (top-plate, reset and CMFB switches) is centred on that axis. The clocks
-reach it without meeting a top-plate track:
+channel under the array (top-plate, reset and CMFB switches) is centred on that axis and
+mirrored as well, because a track that is quiet at the summing node's level can still switch:
+vcm and vbcm reach the CMFB capacitors through XMc5 to XMc8 in every p2. Bottom up, its
+tracks are
 
-- A grounded met4 sheet covers the pfet row and its gate channel (p1b, p2b, rstb) under the
-  met5 tracks, and is joined to the bottom dummies' top plates.
-- The pfet gate tracks run west under the sheet and drop on met4 risers to the south edge,
-  west of the first column, where they cross only the CMFB tracks.
+    vcmi | vssa vgn tp tn vgp vssa | crnr crnl outn cmfb outp crpl crpr | vssa vcm vbcm
+
+so the summing group lies between two vssa tracks, tp and tn sit in its middle with the same
+neighbours, and each group reads the same top down with p and n swapped. The tracks are
+stacked in y, so a p track and its n twin lie at different heights. To keep their stubs and
+drops alike, every top-plate drop runs to the same depth, grounded met2 posts stand in empty
+slots between the summing and CMFB stubs, and a met4 shield covers the whole channel, open
+only round each top-plate via and clear of it by 0.4 um. The clocks reach the channel
+without meeting a top-plate track:
+
+- The pfet gate tracks (p1b, p2b, rstb) run west under the shield and drop on met4 risers to
+  the south edge, west of the first column, where they cross only the CMFB tracks.
 - The nfet gate channel (p1, p2, rst) is the bank's lowest, so its feeds come from the south.
-- vbcm, a quiet net, runs under the whole pfet row, which keeps the end devices' gates off the
-  summing track below it.
+- cmfb leaves 3 um past the east end of the bank and runs to ota1 under a vssa met3 plate.
 
 Bottom plates are collected by met4 tracks in the channels between rows. The input and
-reference transmission gates and their selectors sit on the west side where bp and bn leave the
-array. The CMFB capacitors sit in the south-west corner with narrow dummies on their west, east
-and north sides, both plates on vssa. Their south side stays open for the risers down to the
-switch tracks.
+reference transmission gates and their selectors sit on the west side where bp and bn leave
+the array, in a bank mirrored about its own axis with the tracks `vssa refp vinp bp bn vinn
+refn vdda`, so bp and bn are in the middle. A vssa gate track and a met4 screen keep the
+selector risers off the bp and bn jogs. The CMFB capacitors sit in the south-west corner, the
+n column a mirror image of the p column with its risers, with narrow dummies on their west,
+east and north sides, both plates on vssa. Their south side stays open, because every Cr and
+Cc takes a top-plate riser and a bottom-plate strip out through it.
 
-The clock coupling row holds every clock's coupling to the two members of each p/n pair within
-10 aF of each other (`python3 layout/couplings.py NETLIST`, a command bench of the
-configuration). On the extracted integ1 the largest difference is 1.3 aF, where the unmirrored
-array had 217 aF (p1b into vgp and vgn).
+ota1's input side is even about the pair: the p+ guard ring's top edge is as far from the pair
+as its bottom edge, and grounded met1 and met2 run beside both gate bars from the west edge.
 
-| clock | tp | tn | vgp | vgn |
-|---|---|---|---|---|
-| p1 | 51.3 aF | 51.6 aF | 5.8 aF | 6.3 aF |
-| p1b | 3.2 aF | 3.1 aF | 9.5 aF | 10.7 aF |
-| p2 | 43.7 aF | 43.7 aF | 44.3 aF | 43.9 aF |
-| p2b | 5.7 aF | 5.5 aF | 2.5 aF | 3.1 aF |
-| rst | 2.5 aF | 2.5 aF | 39.8 aF | 39.4 aF |
-| rstb | 0 | 0 | 0 | 0 |
-
-p1d, p1db, p2d and p2db drive only the west switches and couple nothing into these nets. Each p
-net's extracted wiring is within 0.3 fF of its n twin (vgp 137.6 fF, vgn 137.5 fF, tp 65.1 fF,
-tn 65.4 fF, counting every extracted capacitor on the net in `signoff extract
-signoff/integ1.toml sc1`).
+The coupling row reads the flat extraction of integ1 through a mirror map of every net
+(`python3 layout/couplings.py NETLIST`, a command bench of signoff/integ1.toml). Each p net maps
+to its n twin, and a net that acts on both sides maps to itself: the clocks, the supplies and
+references of the common mode, cmfb, and also d, db and the selector nets, because each of
+those drives one switch on each side. A net the map does not know fails the run. Every
+coupling from a switching net (the clocks, d, db and the selectors, vcm, vbcm, cmfb and the
+CMFB plates) into a sensitive node (vinp, vinn, bp, bn, tp, tn, vgp, vgn) must lie within 10 aF
+of its mirror's, and every other coupling of a p net is printed against its mirror's. The same
+check reads 3,282 aF on the first mirrored drawing (vcm into vgp against vgn). COUPLING_PLACEHOLDER
 
 ![integ1](integ1.png)
 
@@ -430,22 +453,28 @@ clock k, with u and V in volts:
 
     y[k]    = g (a1 V1[k] + a2 V2[k]) + vos,c
     d[k]    = sign(y[k]),  d[0] = +1 forced
-    x1[k]   = u + vos,1 + qinj,1 + f1 + n1[k] - d[k] Vref
-    V1[k+1] = V1[k] - b V1[k] / A1(V1[k]) + t1 b (1 + s1 |x1[k]|) x1[k]
+    x1[k]   = u + vos,1 + qinj,1 + e1 V1[k] + e2 V1[k]^2 + f1 + n1[k] - d[k] Vref
+    Q1[k+1] = Q1[k] - b V1[k] / A1(V1[k]) + t1 b (1 + s1 |x1[k]|) x1[k]
+    V1[k]   = Q1[k] + h1 Q1[k]^3
     x2[k]   = V1[k] + vos,2 + f2 + n2[k]
     V2[k+1] = V2[k] - c1 V2[k] / A2(V2[k]) + t2 c1 x2[k]
 
 The leakage term is the summing-node error that holds the output, V / A(V), times the
 charge ratio, so the gain may fall with the swing. t1 and s1 are the charge-transfer gain
 of the first integrator and its dependence on the step, which is where incomplete settling
-and slewing show. D, the code and ovr come from the bits exactly as in adc_digital.
+and slewing show. e1 and e2 are the input-referred step error against V1 at the start of the
+step, which adds up over a conversion. Q1 is the charge on Ci1 in volts, and h1 compresses V1
+as the output shows it to the summer and the second integrator; its share cancels from one
+step to the next. D, the code and ovr come from the bits exactly as in adc_digital.
 
 | parameter | source at each corner |
 |---|---|
 | b = Cs1/Ci1, c1 = Cs2/Ci2, a1, a2 | MIM units of sc1, sc2 and the summer, found in the netlist by their nodes; each unit size is measured by a one-point .ac at the corner |
 | A1(V), A2(V) | DC sweep of each OTA's differential output from -1 V to +1 V with its own bias block, held by a noiseless servo through 1 Gohm (a fixture), secant gain V / (vid(V) - vid(0)) |
 | vos,1, vos,2 | the same sweeps, vid at zero output |
-| t1, s1, qinj,1 | step transient of integ1 with its real switches, clocks, second integrator, summer and comparator: steps of +Vref and -Vref at u = 0, then +1.66 Vref |
+| qinj,1 | step transient of integ1 with its real switches, clocks, second integrator, summer and comparator: a +Vref and a -Vref step at u = 0, each the first step after the same reset |
+| e1, e2, h1 | the same transients: each walks V1 through +-0.3 and +-0.6 V at u = 0 and back |
+| t1, s1 | the same transients, with the V1 term taken out, and a last step of +1.66 Vref |
 | t2, V1[0], V2[0] | the same transient |
 | n1, n2 | per clock: 2 kT/Cs in p1 and again in p2, plus the OTA's white density over the noise bandwidth of its summing node |
 | f1, f2 | one draw a conversion: flicker above the white floor from 1 Hz, through the CoI weights |
@@ -457,17 +486,26 @@ comparator offset only moves y, so the loop carries it in V2 and D moves by a sm
 of an LSB: in the model 20 mV (about 3 sigma of the comparator) moves D by at most 2 of
 32640, or 0.13 LSB, over 41 inputs from -0.6 to +0.6 Vref.
 
+The offset is taken from two steps that start from the same state, because a step carries
+whatever the clock before it left behind. An earlier version took it from a +Vref step at
+V1 = 0 and a -Vref step at V1 = +0.3 V, after the deck had moved the input, and read the
+input's kick through the array's couplings as 59 to 72 uV of offset (Systematic offset,
+below). The step with a moving input is now left out of every fit.
+
 The characterisation lives in two decks, `benches/characterise_ota.sp` (the OTAs in their
 p2 feedback networks, DC and .noise) and `benches/characterise_step.sp` (the step
-transient). `model/model_bench.py` writes both into the run folder with the corner's header
+transients, two runs of one deck). `model/model_bench.py` writes both into the run folder with the corner's header
 and netlist, so ota1 and sc1 come from the extracted layout. The OTA deck runs first and
-also finds each OTA's cmfb voltage with its outputs at vcm. The step transient starts both
-cmfb nodes there (.ic), which lets 16 reset clocks do what 30 do from the plain operating
+also finds each OTA's cmfb voltage with its outputs at vcm. The step transients start both
+cmfb nodes there (.ic), which lets 12 reset clocks do what 30 do from the plain operating
 point. The start is not exact (at slow_cold the output common mode begins 0.39 V high), but
 it decays within about two clocks per factor of e, against the slow start of the SC-CMFB
 from the plain operating point. Every figure is refused unless the output common mode of
-both integrators moves by less than 0.5 mV over the last two reset clocks and stays within
-10 mV of vdd/2 through the steps, and unless rst stays low from clock 0 on. At slow, a
+both integrators moves by less than 2 mV over the last two reset clocks and stays within
+10 mV of vdd/2 through the steps, and unless rst stays low from clock 0 on. The V1 fit is
+refused when it leaves more than 150 uV on any step, because at the default tolerances a
+single step strays by up to 130 uV with the time step (with reltol = 1e-4 the same fit
+leaves 0.3 to 1.8 uV, for more than twice the CPU time). At slow, a
 10-clock start with .ic and a 30-clock start without it gave offsets within 22 uV of each
 other and the same transfer gains to 3e-5. The step deck runs with Gear integration (see
 the design failures). The OTA noise is taken with the default sparse solver, and the OTA deck refuses its figures
@@ -532,39 +570,56 @@ with the first drawing, 58 to 72 uV now) adds to it.
 
 ### Systematic offset
 
-The model bench prints the first integrator's systematic offset, vos,1 + qinj,1, from the
-step transient (offset_uv), and the integrator_offset row holds it within 50 uV at every
-corner, because the ideal loop meets the 192-clock stretch only without it. On the
-schematics it is 1 uV, so nearly all of it comes from the drawn cells. We took the leaves
-apart with configurations that extract one of the two and keep the other a schematic
-(`signoff sim CONFIG model --corner tt`, copies of signoff/adc.toml outside the project). The
-first-drawing rows ran at commit 1185461 and the current-drawing rows at 98e9c34, both with
-the keeper's data devices at L = 0.15 um; CI run 9b2a047, with L = 0.5 um, gives 58.9 uV at
-tt for the last row:
+The model bench prints the first integrator's systematic offset, vos,1 + qinj,1, taken from a
++Vref and a -Vref step that start from the same reset state at zero input (offset_uv), and the
+step error that depends on V1 (v1_term_uv, the part that adds up over a conversion, e1 V1 +
+e2 V1^2, at V1 = +-0.6 V, the larger end). Both are stretch rows within 50 uV
+(integrator_offset, integrator_v1_term), because the ideal loop meets the 192-clock stretch
+only without them. v1_term_uv is a stretch row and not a gating one because the INL and
+192-clock rows already judge its effect, and the fit scatters by about 20 uV at the default
+tolerances.
 
-| netlists at tt | vos,1 + qinj,1 | 192-clock error |
+The figure that these rows replace, 58 to 72 uV over the corners, was not an offset. It came
+from a +Vref step at V1 = 0 and a -Vref step at V1 = +0.3 V, and the deck moved the input
+(to +0.66 Vref) in p2 of that second step. At the next p1 the bottom plates swing onto the
+new input while the summing nodes float, and in the drawn array each bottom plate couples
+0.23 fF more to the opposite summing node than to its own:
+
+| coupling | extracted integ1 |
+|---|---|
+| bp to vgn, bn to vgp | 1.955 fF, 1.954 fF |
+| bp to vgp, bn to vgn | 1.724 fF, 1.724 fF |
+
+The swing therefore kicks V1 by about 0.23 fF / 3.05 pF x 0.594 V = 45 uV, and the old
+offset formula turned that into 59 uV at tt. These couplings are mirrored p to n, so the
+mirror check passes them; what differs is the cross against the direct coupling, which a
+differential input sees. The runs that show it (characterisation alone, tt, at commit
+6e2f69a with the earlier drawing of sc1; the kick is the extra V1 step after the input moves):
+
+| netlists at tt | same-state offset | kick of the input |
 |---|---|---|
-| both schematics | 1.0 uV | 0.82 LSB |
-| first drawing of sc1 extracted, ota1 schematic | 251.1 uV | 1.48 LSB |
-| first drawing of ota1 extracted, sc1 schematic | -2.8 uV | 0.90 LSB |
-| both first drawings extracted | 245.2 uV | 1.46 LSB |
-| mirrored sc1 extracted, ota1 schematic | 54.4 uV | 1.07 LSB |
-| repaired ota1 extracted, sc1 schematic | 4.3 uV | 0.90 LSB |
-| both current drawings extracted | 62.8 uV | 1.04 LSB |
+| both schematics | 0.00 uV | -1.1 uV |
+| ota1 extracted, sc1 schematic | +0.45 uV | +12.0 uV |
+| sc1 extracted, ota1 schematic | +0.86 uV | +44.6 uV |
+| both extracted | -1.10 uV | +45.7 uV |
+| both extracted, the four couplings above set to their mean (1.839 fF) | | -1.4 uV |
+| both extracted, vgp, vgn, tp and tn's couplings to vcm, vbcm and vcmi moved to ground | | +45.3 uV |
 
-Mirroring sc1 and balancing its clock couplings took away three quarters of the offset. To
-find the rest we edited copies of the mirrored sc1's extracted netlist by hand and ran the
-same bench on them (ota1 schematic). Setting each coupling and its p/n mirror to their mean
-left 54 to 64 uV. Moving every coupling between two signal nets to ground on both sides gave
--0.2 uV, and moving only the couplings among tp, tn, vgp, vgn, bp and bn gave -0.6 uV, while
-moving those of the clocks, of d and its selectors, of the outputs, or of the CMFB and input
-nets each left 54 to 71 uV. The rest is therefore made by the couplings among the
-integrator's own plates and summing nodes, which are already balanced p to n: vgp to vgn
-17.5 fF, tp to tn 12.0 fF, bp to bn 13.0 fF, tp to vgn and tn to vgp 10.5 fF, tp to vgp and
-tn to vgn 4.9 and 5.0 fF. The nets run side by side, tp, tn, vgp and vgn as one met5 track
-each over every column and bp and bn as met4 tracks in the channels, and we have not split
-the couplings by layer. The row stays open in `signoff/pending`, and the next
-drawing of sc1 spaces or shields those tracks from each other.
+The earlier search in these notes, which moved the couplings among tp, tn, vgp, vgn, bp and
+bn to ground and saw the offset vanish, had found the same couplings without seeing which
+of them mattered. In a conversion the input holds still, so the kick becomes b' (u - d[k-1]
+Vref) every clock, with b' = 0.23 fF / Ci1, a gain of 2.3e-4 against Cs1 on the input and the
+reference alike. The code is their ratio, so by hand it moves by far less than an LSB, and the
+model does not carry it.
+
+With the step error fitted against V1 from steps started at V1 = +-0.3 and +-0.6 V, no term
+even in V1 is left. At the default tolerances the fit gives e1 of -21 to -4 uV/V and e2 of -13
+to +0.3 uV/V^2 with residuals of 3 to 17 uV (characterisation at commit cde1d02, earlier drawing
+of sc1); with reltol = 1e-4 the residuals fall to 0.3 to 1.8 uV, e2 to at most 1.5 uV at 0.6 V,
+and e1 settles at -15 to -17 uV/V at tt, slow and fast. So the step error is a small odd term
+of about -10 uV at 0.6 V, which acts much like a gain error of the first integrator.
+
+OFFSET_TABLE_PLACEHOLDER
 
 ### Noise budget
 

@@ -82,7 +82,19 @@ drawing of the integrator as clkgen's load), times against p1 crossing vdd/2:
 | rst falls through vdd/2 | +0.63 ns | +0.81 ns |
 
 So the input path takes rst_x over only once dp1_tb has turned the keeper off, and rst still
-falls within a nanosecond of p1. FALLING_EDGE_PLACEHOLDER
+falls within a nanosecond of p1. The same runs, carried on to 3.62 us, show the hand-over when p1 falls, with the gates'
+crossings of vdd/2 against p1's (the input path's pull-up goes off with dp1_b, its pull-down
+with dp1_t, the keeper's pull-up comes on with ph1 and its pull-down with dp1_b):
+
+| p1 falls, rst_x held | keeper on | input path off | overlap | rst_x off its rail |
+|---|---|---|---|---|
+| low, in reset, tt | -0.10 ns | -0.00 ns | 0.10 ns | 15.1 mV |
+| high, after the release, tt | -0.20 ns | -0.10 ns | 0.10 ns | 24.0 mV |
+| low, in reset, slow | -0.13 ns | +0.01 ns | 0.14 ns | 17.1 mV |
+| high, after the release, slow | -0.26 ns | -0.13 ns | 0.12 ns | 23.8 mV |
+
+So at a 0.05 ns step the keeper comes on 0.10 to 0.14 ns before the input path lets go on
+both levels, and rst_x moves by at most 1.4% of vdd.
 
 The clocks bench runs at a 0.5 ns step limit, because any integration method can step over a
 latch's decision with a coarse step (a 5 ns limit under Gear flipped it one step before its

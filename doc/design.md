@@ -115,7 +115,11 @@ now reads about -550 ns (tests/test_resets.py). The loop benches drive rst from 
 inverters and leave clkgen's own rst unloaded, and startup never releases rst, so they have
 no such rows.
 
-LATCH_TABLE_PLACEHOLDER
+In the CI run of a clean clone of 9a796ab the clocks bench gives a latch disturbance of 0.81
+to 0.99% of vdd, rst rising again 0.30 to 0.54 ns after p1 of the clock that takes rst_l, and
+rst at least 98.8% of vdd after it, over the four corners. Every converter bench released rst
+within 1 ns of the expected p1 edge, held it above 98.3% of vdd through the reset and below
+0.92% after it (README).
 
 ## Ports of the analog core
 
@@ -245,14 +249,14 @@ ota1 and sc1 are drawn in Magic from the kit's device generators, with wires pai
 explicit coordinates, by one Tcl script a cell (`layout/ota1.tcl`, `layout/sc1.tcl`).
 `layout/integ1.tcl` runs both and then abuts them in the cell integ1, and `make layout` writes
 the three GDS files into build/layout. All three are clean in the kit's KLayout deck and Magic's
-full rules and match their schematics in LVS (`signoff run signoff/integ1.toml`). The figures
-below are from that run in CI 9b2a047, on the extracted layout.
+full rules and match their schematics in LVS (`signoff run signoff/integ1.toml`). The sizes
+below are read from the GDS that `make layout` writes at 9a796ab.
 
-| cell | size | area | extracted wiring |
-|---|---|---|---|
-| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,234 fF |
-| sc1 | 163.9 x 154.0 um | 25,245 um2 | 1,019 fF |
-| integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,252 fF |
+| cell | size | area |
+|---|---|---|
+| ota1 | 133.0 x 70.7 um | 9,407 um2 |
+| sc1 | 163.9 x 156.4 um | 25,639 um2 |
+| integ1 | 296.9 x 156.4 um | 46,440 um2 |
 
 ![ota1](ota1.png)
 
@@ -326,7 +330,12 @@ those drives one switch on each side. A net the map does not know fails the run.
 coupling from a switching net (the clocks, d, db and the selectors, vcm, vbcm, cmfb and the
 CMFB plates) into a sensitive node (vinp, vinn, bp, bn, tp, tn, vgp, vgn) must lie within 10 aF
 of its mirror's, and every other coupling of a p net is printed against its mirror's. The same
-check reads 3,282 aF on the first mirrored drawing (vcm into vgp against vgn). COUPLING_PLACEHOLDER
+check reads 3,282 aF on the first mirrored drawing (vcm into vgp against vgn).
+On this drawing the largest gated difference is 3.6 aF (crnr into vgp, 95.2 aF, against crpr
+into vgn, 91.6 aF), where vcm now couples 103 aF into each summing node. The largest printed
+difference is outp against outn to vssa (76.6 and 79.2 fF), and the next one is in the array,
+outn to vgp against outp to vgn (8.4 and 10.4 fF), which the mirroring of the channel did not
+touch (CI run of a clean clone of 9a796ab, flat extraction of integ1).
 
 ![integ1](integ1.png)
 
@@ -456,6 +465,23 @@ run the trapezoidal rule, and their rst rows would show a flip of the latch. ngs
 deterministic for a given netlist and deck, so a CI run in which those rows hold also holds
 for the same commit with the same ngspice build, but a changed netlist must show it again.
 
+Those runs were narrower than the choice needs: tt and slow only, with the keeper's data
+devices at L = 0.15 um. We therefore reran the comparison on the latch that landed and the
+drawn integrator of 9a796ab (`make method`, commit 5027251 for the transients, whose decks
+and netlists are those of 9a796ab), convert at all four corners under both methods and
+alternate under Gear at tt beside CI's trapezoidal run:
+
+| run | code | rst release | lowest rst in reset | highest rst after | CPU |
+|---|---|---|---|---|---|
+| convert tt, trapezoidal / Gear | 1024 / 1024 | 0.63 / 0.62 ns | 98.79 / 98.79% | 0.69 / 0.69% | 1,187 / 1,457 s |
+| convert slow | 1024 / 1024 | 0.82 / 0.82 ns | 98.91 / 98.91% | 0.86 / 0.85% | 1,139 / 1,402 s |
+| convert fast | 1024 / 1024 | 0.48 / 0.48 ns | 98.72 / 98.73% | 0.59 / 0.59% | 1,276 / 1,570 s |
+| convert slow_cold | 1024 / 1024 | 0.94 / 0.93 ns | 98.69 / 98.70% | 0.52 / 0.52% | 1,212 / 1,528 s |
+| alternate tt (two codes) | -1229, 1229 / -1229, 1229 | 0.63 / 0.62 ns | 98.79 / 98.79% | 0.69 / 0.69% | |
+
+The codes agree exactly and rst within hundredths, so convert and alternate keep the
+trapezoidal rule, and their rst rows would show a flip of the latch in any later netlist.
+
 ## Model
 
 The real-number model (`model/adc_loop.sv`) runs the loop of the first section clock by
@@ -563,13 +589,12 @@ The characterised parameters behind them:
 | OTA1 white noise per clock (uV) and noise bandwidth (MHz) | 149, 62 | 169, 55 | 128, 72 | 116, 64 |
 | OTA1 flicker per conversion (uV) | 6.9 | 7.1 | 6.1 | 6.2 |
 
-These figures are from the first drawing of sc1. With the mirrored sc1, CI run 9b2a047
-gives vos,1 + qinj,1 of 59, 60, 72 and 58 uV and err192 of 1.01, 1.05, 1.01 and 1.04 LSB
-(tt, slow, fast, slow_cold), with inl 0.13 and noise 17.3 uV at slow (Systematic offset,
-below). The OTA's own offset is zero in these nominal netlists, so the whole vos,1 + qinj,1
-comes from the switches and the extracted layout. The model's estimate sits about half an LSB
-above the ideal 1024 at +0.5 Vref, which is that offset, so its rounded code falls on 1024
-or 1025 by a few tenths of an LSB.
+These figures are from the first drawing of sc1 and the earlier characterisation, which took
+the offset from two steps that did not start from the same state. The CI run of a clean clone
+of 9a796ab, with the drawing that landed and the offset from one state, gives inl_lsb 0.12 to
+0.14, noise_uv 16.0, 17.5, 14.3 and 13.1 (tt, slow, fast, slow_cold) and the offset, V1 term and
+192-clock figures of Systematic offset, below. The model code is 1024 at every corner, equal
+to the transistor code.
 
 The INL stays near 0.1 LSB at every corner, well inside the 1 LSB row. It is not set by
 the OTA gain. With OTA1's gain cut to about 400 at 0.5 V of swing (a test with a weakened
@@ -631,7 +656,18 @@ of sc1); with reltol = 1e-4 the residuals fall to 0.3 to 1.8 uV, e2 to at most 1
 and e1 settles at -15 to -17 uV/V at tt, slow and fast. So the step error is a small odd term
 of about -10 uV at 0.6 V, which acts much like a gain error of the first integrator.
 
-OFFSET_TABLE_PLACEHOLDER
+On the drawing that landed, the CI run of a clean clone of 9a796ab gives (model on the
+extracted first integrator):
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| offset_uv, same state | 4.2 | 1.9 | 1.5 | 0.4 |
+| v1_term_uv | -17.1 | -8.9 | -17.3 | 6.3 |
+| err192_lsb | 0.93 | 0.91 | 0.88 | 0.93 |
+
+The 192-clock stretch is met, but the ideal loop alone gives 0.95 LSB there once rounded, so
+the figure rests on how the characterised gain and V1 term move the worst input windows, and
+it stays listed in `signoff/pending`.
 
 ### Noise budget
 

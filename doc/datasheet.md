@@ -117,52 +117,58 @@ or under min or max where the limit is one-sided. The source column says what wa
 
 The runs are:
 
-- **CI 9b2a047**: `signoff run signoff/adc.toml` in CI on a fresh clone at commit 9b2a047,
-  recorded in the README (Results). That run ended SIGNOFF PASS: every row met, the three
-  stretch rows printed as missed, and all three planted faults caught. The same CI run of
-  `signoff run signoff/integ1.toml` on the drawn integrator alone (settling 0.00006% at slow
-  on the flat extraction of integ1, clock coupling 1.3 aF) ended SIGNOFF PASS.
+- **CI 9a796ab**: `signoff run signoff/adc.toml` in CI on a fresh clone at commit 9a796ab,
+  recorded in the README (Results). That run ended SIGNOFF PASS: every row met, the noise
+  stretch printed as missed, and all three planted faults caught. The same CI run of
+  `signoff run signoff/integ1.toml` on the drawn integrator alone (settling 0.00012% at slow
+  on the flat extraction of integ1, largest p/n coupling difference 3.6 aF) ended SIGNOFF PASS.
 
 | figure (signoff row) | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| code error at +0.5 Vref (code_error) | 256 clocks, untrimmed, nominal devices | 0 | 0 | 0 | LSB | within +-12 | extracted | CI 9b2a047 |
-| second of two conversions, -0.6 then +0.6 Vref (reset_memory) | tt |  | +0.2 |  | LSB | within +-12 | extracted | CI 9b2a047 |
-| analog supply power, master bias included (power) | tt, 1.8 V, 1 MHz |  | 0.296 |  | mW | at most 0.7 | extracted | CI 9b2a047 |
-| first-integrator input offset, mean -+ 3 sigma (offset) | tt, 20 mismatch seeds | -1.79 |  | +2.14 | mV | within +-5 | extracted | CI 9b2a047 |
-| V1 at the start of clock 0 (reset_start) | tt, each of 20 mismatch seeds | -1.71 |  | +1.71 | mV | within +-20 | extracted | CI 9b2a047 |
-| OTA1 phase margin (pm_ota1) |  | 72.2 | 74.8 | 76.1 | deg | at least 55 | extracted | CI 9b2a047 |
-| OTA1 common-mode phase margin (cm_pm_ota1) |  | 80.0 | 81.3 | 81.6 | deg | at least 45 | extracted | CI 9b2a047 |
-| OTA2 phase margin (pm_ota2) |  | 72.3 | 75.0 | 76.9 | deg | at least 55 | schematic | CI 9b2a047 |
-| OTA2 common-mode phase margin (cm_pm_ota2) |  | 73.8 | 74.1 | 74.5 | deg | at least 45 | schematic | CI 9b2a047 |
-| first-integrator settling error 400 ns into p2, largest step (settling) | slow |  |  | 0.00006 | % | at most 0.02 | extracted | CI 9b2a047 |
-| output common-mode error 20 us after a 1 us supply ramp (startup) |  | 1.0 | 1.0 | 2.8 | mV | at most 50 | extracted | CI 9b2a047 |
-| input-referred shift at 0.6 V input common mode (input_cm_low) | against 0.9 V, +0.5 Vref | -0.15 | -0.02 | -0.02 | LSB | within +-0.5 | extracted | CI 9b2a047 |
-| input-referred shift at 1.2 V input common mode (input_cm_high) | against 0.9 V, +0.5 Vref | +0.05 | +0.12 | +0.12 | LSB | within +-0.5 | extracted | CI 9b2a047 |
-| non-overlap of the phases (nonoverlap) |  | 5.7 | 7.8 | 11.6 | ns | at least 5 | extracted | CI 9b2a047 |
-| strobe to the end of p1 (strobe_margin) |  | 14.6 | 21.0 | 30.9 | ns | at least 10 | extracted | CI 9b2a047 |
-| rst falling after the last reset p2d (reset_release) |  | 6.2 | 8.0 | 12.7 | ns | at least 2 | extracted | CI 9b2a047 |
-| reset latch node off its rail while it holds (latch_hold) |  | 0.65 | 0.80 | 1.15 | % of vdd | at most 10 | extracted | CI 9b2a047 |
-| largest rst after its release in a conversion (rst_held_convert) |  | 0.55 | 0.73 | 0.91 | % of vdd | at most 10 | extracted | CI 9b2a047 |
-| largest rst after each release, two conversions (rst_held_alternate) | tt |  | 0.73 |  | % of vdd | at most 10 | extracted | CI 9b2a047 |
-| largest rst after its release (rst_held_offset) | tt, each of 20 mismatch seeds | 0.51 |  | 0.82 | % of vdd | at most 10 | extracted | CI 9b2a047 |
-| largest rst after its release (rst_held_settle) | slow |  |  | 0.47 | % of vdd | at most 10 | extracted | CI 9b2a047 |
-| largest rst after each release (rst_held_incm) | three input common modes | 0.66 | 0.72 | 0.98 | % of vdd | at most 10 | extracted | CI 9b2a047 |
-| model code minus transistor code at +0.5 Vref (model_agreement) |  | 0 | 0 | 0 | LSB | within +-4 | model and extracted | CI 9b2a047 |
-| INL over +-0.66 Vref (inl) | slow |  |  | 0.13 | LSB | at most 1 | model | CI 9b2a047 |
-| input-referred noise per conversion (noise) | slow (125 C) |  |  | 17.3 | uV rms | at most 40 | model estimate | CI 9b2a047 |
-| input-referred noise per conversion (noise_stretch) | slow (125 C), stretch |  |  | 17.3 (missed) | uV rms | at most 15 | model estimate | CI 9b2a047 |
-| largest code error over +-0.66 Vref in 192 clocks (clocks192_stretch) | stretch | 1.01 | 1.01 | 1.05 (missed) | LSB | at most 1 | model | CI 9b2a047 |
-| first-integrator systematic offset, vos,1 + qinj,1 (integrator_offset) | stretch | +58 | +59 | +72 (missed) | uV | within +-50 | model characterisation, extracted | CI 9b2a047 |
-| random inputs checked against the model (logic_cases) |  | 71 |  |  | inputs | at least 64 | logic | CI 9b2a047 |
-| codes that differ from the model (logic_failures) |  |  |  | 0 | codes | at most 0 | logic | CI 9b2a047 |
-| unknown output bits after reset (logic_reset) | Icarus |  |  | 0 | bits | at most 0 | logic | CI 9b2a047 |
-| worst setup slack, slow corner (setup_slow) | routed, 5% derate | 388.70 |  |  | ns | at least 0 | logic | CI 9b2a047 |
-| worst setup slack, fast corner (setup_fast) | routed, 5% derate | 396.55 |  |  | ns | at least 0 | logic | CI 9b2a047 |
-| worst hold slack, slow corner (hold_slow) | routed, 5% derate | 0.787 |  |  | ns | at least 0 | logic | CI 9b2a047 |
-| worst hold slack, fast corner (hold_fast) | routed, 5% derate | 0.246 |  |  | ns | at least 0 | logic | CI 9b2a047 |
-| violations left by the detailed router (route_violations) |  |  |  | 0 |  | at most 0 | logic | CI 9b2a047 |
+| code error at +0.5 Vref (code_error) | 256 clocks, untrimmed, nominal devices | 0 | 0 | 0 | LSB | within +-12 | extracted | CI 9a796ab |
+| second of two conversions, -0.6 then +0.6 Vref (reset_memory) | tt |  | +0.2 |  | LSB | within +-12 | extracted | CI 9a796ab |
+| analog supply power, master bias included (power) | tt, 1.8 V, 1 MHz |  | 0.296 |  | mW | at most 0.7 | extracted | CI 9a796ab |
+| first-integrator input offset, mean -+ 3 sigma (offset) | tt, 20 mismatch seeds | -1.84 |  | +2.18 | mV | within +-5 | extracted | CI 9a796ab |
+| V1 at the start of clock 0 (reset_start) | tt, each of 20 mismatch seeds | -1.93 |  | +1.57 | mV | within +-20 | extracted | CI 9a796ab |
+| OTA1 phase margin (pm_ota1) |  | 72.6 | 75.1 | 76.4 | deg | at least 55 | extracted | CI 9a796ab |
+| OTA1 common-mode phase margin (cm_pm_ota1) |  | 80.5 | 81.9 | 82.2 | deg | at least 45 | extracted | CI 9a796ab |
+| OTA2 phase margin (pm_ota2) |  | 72.3 | 75.0 | 76.9 | deg | at least 55 | schematic | CI 9a796ab |
+| OTA2 common-mode phase margin (cm_pm_ota2) |  | 73.8 | 74.0 | 74.5 | deg | at least 45 | schematic | CI 9a796ab |
+| first-integrator settling error 400 ns into p2, largest step (settling) | slow |  |  | 0.00012 | % | at most 0.02 | extracted | CI 9a796ab |
+| output common-mode error 20 us after a 1 us supply ramp (startup) |  | 0.9 | 0.9 | 3.2 | mV | at most 50 | extracted | CI 9a796ab |
+| input-referred shift at 0.6 V input common mode (input_cm_low) | against 0.9 V, +0.5 Vref | -0.09 | +0.04 | +0.04 | LSB | within +-0.5 | extracted | CI 9a796ab |
+| input-referred shift at 1.2 V input common mode (input_cm_high) | against 0.9 V, +0.5 Vref | -0.01 | +0.06 | +0.06 | LSB | within +-0.5 | extracted | CI 9a796ab |
+| non-overlap of the phases (nonoverlap) |  | 5.7 | 8.3 | 12.2 | ns | at least 5 | extracted | CI 9a796ab |
+| strobe to the end of p1 (strobe_margin) |  | 14.4 | 20.9 | 31.0 | ns | at least 10 | extracted | CI 9a796ab |
+| rst falling after the last reset p2d (reset_release) |  | 6.2 | 8.8 | 13.0 | ns | at least 2 | extracted | CI 9a796ab |
+| reset latch node off its rail while it holds (latch_hold) |  | 0.81 | 0.81 | 0.99 | % of vdd | at most 10 | extracted | CI 9a796ab |
+| largest rst after its release in a conversion (rst_held_convert) |  | 0.52 | 0.69 | 0.86 | % of vdd | at most 10 | extracted | CI 9a796ab |
+| largest rst after each release, two conversions (rst_held_alternate) | tt |  | 0.69 |  | % of vdd | at most 10 | extracted | CI 9a796ab |
+| largest rst after its release (rst_held_offset) | tt, each of 20 mismatch seeds | 0.48 |  | 0.77 | % of vdd | at most 10 | extracted | CI 9a796ab |
+| largest rst after its release (rst_held_settle) | slow |  |  | 0.56 | % of vdd | at most 10 | extracted | CI 9a796ab |
+| largest rst after each release (rst_held_incm) | three input common modes | 0.60 | 0.76 | 0.92 | % of vdd | at most 10 | extracted | CI 9a796ab |
+| model code minus transistor code at +0.5 Vref (model_agreement) |  | 0 | 0 | 0 | LSB | within +-4 | model and extracted | CI 9a796ab |
+| INL over +-0.66 Vref (inl) | slow |  |  | 0.13 | LSB | at most 1 | model | CI 9a796ab |
+| input-referred noise per conversion (noise) | slow (125 C) |  |  | 17.5 | uV rms | at most 40 | model estimate | CI 9a796ab |
+| input-referred noise per conversion (noise_stretch) | slow (125 C), stretch |  |  | 17.5 (missed) | uV rms | at most 15 | model estimate | CI 9a796ab |
+| largest code error over +-0.66 Vref in 192 clocks (clocks192_stretch) | stretch | 0.88 | 0.93 | 0.93 | LSB | at most 1 | model | CI 9a796ab |
+| first-integrator systematic offset from one reset state, vos,1 + qinj,1 (integrator_offset) | stretch | +0.4 | +4.2 | +4.2 | uV | within +-50 | model characterisation, extracted | CI 9a796ab |
+| first-integrator step error at V1 = +-0.6 V, the larger end (integrator_v1_term) | stretch | -17.3 | -17.1 | +6.3 | uV | within +-50 | model characterisation, extracted | CI 9a796ab |
+| output common mode against vcm at release (offset_start_cm) | tt, each of 20 mismatch seeds | -9.81 |  | +4.46 | mV | within +-10 | extracted | CI 9a796ab |
+| rst release against p1 of clock 0 (rst_release rows) | convert, alternate, offset, settle, incm | -0.004 |  | +0.97 | ns | within +-5 | extracted | CI 9a796ab |
+| lowest rst through each reset (rst_hold rows) | the same benches | 98.32 |  |  | % of vdd | at least 90 | extracted | CI 9a796ab |
+| rst rising again against p1 after rst_l returns (reset_return) |  | 0.30 | 0.38 | 0.54 | ns | 0 to 5 | extracted | CI 9a796ab |
+| rst after its return (reset_return_hold) |  | 98.84 | 99.02 |  | % of vdd | at least 90 | extracted | CI 9a796ab |
+| random inputs checked against the model (logic_cases) |  | 71 |  |  | inputs | at least 64 | logic | CI 9a796ab |
+| codes that differ from the model (logic_failures) |  |  |  | 0 | codes | at most 0 | logic | CI 9a796ab |
+| unknown output bits after reset (logic_reset) | Icarus |  |  | 0 | bits | at most 0 | logic | CI 9a796ab |
+| worst setup slack, slow corner (setup_slow) | routed, 5% derate | 388.70 |  |  | ns | at least 0 | logic | CI 9a796ab |
+| worst setup slack, fast corner (setup_fast) | routed, 5% derate | 396.55 |  |  | ns | at least 0 | logic | CI 9a796ab |
+| worst hold slack, slow corner (hold_slow) | routed, 5% derate | 0.787 |  |  | ns | at least 0 | logic | CI 9a796ab |
+| worst hold slack, fast corner (hold_fast) | routed, 5% derate | 0.246 |  |  | ns | at least 0 | logic | CI 9a796ab |
+| violations left by the detailed router (route_violations) |  |  |  | 0 |  | at most 0 | logic | CI 9a796ab |
 
-In CI 9b2a047 the code at +0.5 Vref is 1024 at every corner, which is the ideal code, and the
+In CI 9a796ab the code at +0.5 Vref is 1024 at every corner, which is the ideal code, and the
 alternating conversions read -1229 and then 1229 (ideal -1228.8 and 1228.8). The noise rows are an
 estimate from .noise densities and kT/C carried by the model, not a periodic noise analysis,
 because ngspice has none and its devices are silent in transient.
@@ -212,7 +218,7 @@ clock is then reset clock 0 of the next conversion, and conversions follow each 
 
 rst_n clears the logic asynchronously and must be held low while the supply and the analog
 bias come up. The benches hold it low for the first 20 us, and the startup row shows the output
-common mode of both integrators within 2.7 mV of vcm 20 us after a 1 us supply ramp at every
+common mode of both integrators within 3.2 mV of vcm 20 us after a 1 us supply ramp at every
 corner. The clock runs from power-up in every bench.
 
 Each conversion resets itself. While rst is high, Ci1 and Ci2 are cleared (summing nodes to
@@ -241,7 +247,7 @@ that floor, and the most negative code is -2016.
 
 | figure | condition | value | run |
 |---|---|---|---|
-| analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 9b2a047, extracted |
+| analog supply power over a conversion, master bias included | tt, 1.8 V, 1 MHz, +0.5 Vref | 0.296 mW | CI 9a796ab, extracted |
 | analog supply current | tt, 1.8 V | 164 uA | from the power row |
 | energy per conversion | tt, 258 us | 76 nJ | from the power row |
 | logic power | | not estimated | no row measures it |
@@ -253,18 +259,18 @@ core has no power-down input and draws its current whenever it is supplied, in i
 
 Only the first integrator is drawn, as the cell integ1 that abuts its two leaves ota1 and sc1
 with no wire of its own. All three are clean in the kit's KLayout DRC deck and Magic's full
-rules and match their schematics in LVS (CI 9b2a047, `signoff run signoff/integ1.toml`). The
+rules and match their schematics in LVS (CI 9a796ab, `signoff run signoff/integ1.toml`). The
 sizes below are the areas that run reports, and they match the bounding boxes of the GDS
 files that `make layout` draws at this commit.
 
 | cell | size | area | extracted wiring |
 |---|---|---|---|
-| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,234 fF |
-| sc1 | 163.9 x 154.0 um | 25,245 um2 | 1,019 fF |
-| integ1 | 296.9 x 154.0 um | 45,727 um2 | 2,252 fF |
+| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,254 fF |
+| sc1 | 163.9 x 156.4 um | 25,639 um2 | 1,151 fF |
+| integ1 | 296.9 x 156.4 um | 46,440 um2 | 2,404 fF |
 
 The other six blocks are schematics, so the area of the whole core is not known yet. The
-logic, routed by the OpenROAD flow in CI 9b2a047, has 7,383 um2 of standard cells at 47%
+logic, routed by the OpenROAD flow in CI 9a796ab, has 7,383 um2 of standard cells at 47%
 utilization on a 131.1 um square die (about 17,190 um2).
 
 ![integ1](integ1.png)
@@ -284,47 +290,40 @@ and reference gates on its west side.
 `make datasheet` draws these curves from the last `signoff run signoff/adc.toml` in the
 checkout (`doc/plots.py build/signoff/adc`) and prints the run's name on each, taken from
 DATASHEET_RUN when the run was made elsewhere. It stops on a missing file or a line it cannot
-read. The pictures in the repository are drawn from CI 9b2a047.
+read. The curves in the repository are drawn from CI 9a796ab.
 
 ### Code error over the corners
 
 ![code error at +0.5 Vref over the corners](code_error.png)
 
-From CI 9b2a047, extracted.
+From CI 9a796ab, extracted.
 
 ### Phase margins of both OTAs
 
 ![differential and common-mode phase margins of OTA1 and OTA2 over the corners](phase_margin.png)
 
-From CI 9b2a047, extracted for OTA1 and schematic for OTA2.
+From CI 9a796ab, extracted for OTA1 and schematic for OTA2.
 
 ### Transfer function at slow
 
 ![transfer function at slow](transfer.png)
 
-From CI 9b2a047, model at slow.
+From CI 9a796ab, model at slow.
 
 ### INL at slow
 
 ![INL at slow](inl.png)
 
-From CI 9b2a047, model at slow.
+From CI 9a796ab, model at slow.
 
 ### Code histogram at mid-scale
 
 ![histogram of the unrounded code at mid-scale, slow](noise.png)
 
-From CI 9b2a047, model at slow, one unrounded code a seeded conversion.
+From CI 9a796ab, model at slow, one unrounded code a seeded conversion.
 
 ## Known limits
 
-- **Input common-mode shift.** sc1's top-plate tracks tp and tn extract at 60.2 fF and 59.4 fF.
-  The 0.8 fF difference puts a differential charge proportional to the input common mode's
-  distance from 0.9 V into OTA1 every clock, which the incm rows see as +0.5 to +0.8 LSB at
-  0.6 V and -0.4 to -0.6 LSB at 1.2 V. Whole conversions at both ends of the range move the
-  code by at most 1 LSB, which is exactly the specification's limit, so the margin is only the
-  rounding of the code. Mirroring the track order and capacitor cells of the right half of the
-  array would remove most of it (the design notes, Switched-capacitor networks).
 - **Six blocks are schematics.** ota2, sc2, summer, comp, clkgen and bias are simulated as
   schematics with estimated wire capacitance between blocks, so their parasitics are
   estimates and the area of the whole core is unknown.
@@ -334,12 +333,10 @@ From CI 9b2a047, model at slow, one unrounded code a seeded conversion.
   ratio stays put.
 - **Noise is an estimate.** The noise rows come from the model, which takes .noise
   densities and kT/C from block simulations. No periodic noise analysis is run.
-- **Stretch rows missed.** The noise per conversion is 17.3 uV rms at slow against the
-  15 uV stretch (kT/C of Cs1 alone is 10.0 uV; OTA1's white and flicker noise add the rest),
-  and a 192-clock conversion errs by 1.01 to 1.05 LSB over the corners against the
-  1 LSB stretch, because the first integrator keeps a systematic offset of 58 to 72 uV
-  against the 50 uV it would need (1 uV on the schematics). The specification's own rows
-  (40 uV, 256 clocks) are met.
+- **Noise stretch missed.** The noise per conversion is 17.5 uV rms at slow against the
+  15 uV stretch (kT/C of Cs1 alone is 10.0 uV; OTA1's white and flicker noise add the rest).
+  The specification's own row (40 uV) is met. The 192-clock stretch is met (0.88 to 0.93 LSB)
+  with little room, because the ideal loop alone gives 0.95 LSB there once rounded.
 - **Model agreement is one point a corner in CI.** CI compares model and transistors at
   +0.5 Vref only; the comparison at five inputs from -0.6 to +0.6 Vref at slow was run once,
   outside CI, and is recorded in the design notes.
@@ -353,7 +350,8 @@ From CI 9b2a047, model at slow, one unrounded code a seeded conversion.
   CI by `make crossings`, where no row was missed (the design notes, Crossings).
 - **Simulated start from the operating point.** From the operating point that ngspice finds
   with cmfb floating, the common-mode feedback needs up to 25 us (fast transistors, 125 C,
-  1.71 V) to settle, which is why the first-integrator benches reset for 30 us. From a supply
+  1.71 V) to settle, which is why the settle and incm benches reset for 30 us and the offset bench starts its
+  common-mode loops from an initial condition. From a supply
   ramp it settles within 20 us (the design failures).
 - **Rows and parts still open** are listed with their reasons in `signoff/pending`, which CI
   prints after every run.

@@ -252,11 +252,11 @@ the three GDS files into build/layout. All three are clean in the kit's KLayout 
 full rules and match their schematics in LVS (`signoff run signoff/integ1.toml`). The sizes
 below are read from the GDS that `make layout` writes at 9a796ab.
 
-| cell | size | area |
-|---|---|---|
-| ota1 | 133.0 x 70.7 um | 9,407 um2 |
-| sc1 | 163.9 x 156.4 um | 25,639 um2 |
-| integ1 | 296.9 x 156.4 um | 46,440 um2 |
+| cell | size | area | extracted wiring (CI 9a796ab) |
+|---|---|---|---|
+| ota1 | 133.0 x 70.7 um | 9,407 um2 | 1,254 fF |
+| sc1 | 163.9 x 156.4 um | 25,639 um2 | 1,151 fF |
+| integ1 | 296.9 x 156.4 um | 46,440 um2 | 2,404 fF |
 
 ![ota1](ota1.png)
 

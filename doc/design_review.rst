@@ -246,10 +246,9 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - sc1 is mirrored p to n, tracks and capacitor cells, and its clock channel runs under
        a grounded met4 sheet and reaches the bank from the south, away from the top-plate
        tracks. The largest p/n difference of a clock's coupling is 1.3 aF. The offset fell
-       from 245 to 63 uV at tt; what is left comes from the couplings among the plates and
-       summing nodes themselves, and stays open.
-     - clock_coupling row (signoff/integ1.toml, at most 10 aF); input_cm_low and
-       input_cm_high rows tightened to 0.5 LSB; *open*: integrator_offset row (at most 50 uV).
+       from 245 to 63 uV at tt; what was left was an input kick read as offset (M1).
+     - clock_coupling row (signoff/integ1.toml, at most 10 aF, widened in M3); input_cm_low
+       and input_cm_high rows tightened to 0.5 LSB; integrator_offset row (at most 50 uV).
    * - L4
      - ota1 and sc1 met only through ideal wires, and cmfb would have crossed outp between
        them.
@@ -267,8 +266,8 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
        modes in one transient to pay for it. In convert and alternate Gear costs a quarter
        more CPU, which took CI to 4.07 core-hours, so they keep the trapezoidal rule; their
        rst rows show a flip, and a run that holds on a netlist holds on every rerun of it.
-     - rst_held rows, each bench's method in the design notes (Simulator settings);
-       *open observation*: convert and alternate on the trapezoidal rule.
+     - rst_held rows, each bench's method in the design notes (Simulator settings); the
+       four-corner method runs of M5, where both methods agree.
    * - L6
      - ota1's fold nodes saw 7.6 and 16.6 fF to vssa from an unmirrored rail order, the
        cascode rows had no end dummies, the reference diode sat at one end of its row, and

@@ -28,8 +28,9 @@ in clock 0, so the same +1 reaches the reference switches and the CoI.
 A conversion is 2 reset clocks and 256 conversion clocks at 1 MHz (258 us). The figures
 below are from `signoff sim signoff/adc.toml clocks` with the converter's own loads (the
 clocks bench on the first-cut schematics, before the first integrator was drawn). With the
-drawn integrator extracted, CI's run gives a non-overlap of 5.8 to 11.6 ns and a strobe
-margin of 14.6 to 31.4 ns over the four corners (README).
+drawn integrator extracted and a 0.5 ns step limit, the CI run of a clean clone of 9a796ab
+gives a non-overlap of 5.7 to 12.2 ns and a strobe margin of 14.4 to 31.0 ns over the four
+corners (README).
 
 | edge | tt | fast | slow_cold | slow |
 |---|---|---|---|---|
@@ -564,9 +565,10 @@ clocks. The noise is taken on the estimate before rounding, 2048 (D/C + V2[N] / 
 C)) with C = C(N,2), because D alone moves in steps of about 55 uV at the input, more than
 the noise itself. In the ideal loop this estimate equals u exactly. The run folder keeps
 transfer.txt (code, transition level in Vref, INL) and noise.txt (one estimate in LSB per
-conversion). All figures below come from one run of `signoff sim signoff/adc.toml model`
-over the four corners, the model with its parameters characterised on the extracted first
-integrator. Separate runs of one corner gave the same figures except at fast, where the
+conversion). The figures in the two tables below come from one run of `signoff sim signoff/adc.toml
+model` over the four corners with the first drawing of sc1 and the earlier characterisation
+(kept because the parameter table has not been taken again); the paragraph after them gives
+the figures of the CI run of 9a796ab. Separate runs of one corner gave the same figures except at fast, where the
 INL was 0.157 and err192 1.45, because the step transient there lands on slightly different
 time points and the code-density INL moves by a few hundredths of an LSB with it.
 
@@ -575,8 +577,6 @@ time points and the code-density INL moves by a few hundredths of an LSB with it
 | inl_lsb | at most 1 at slow | 0.126 | 0.114 | 0.138 | 0.126 |
 | noise_uv | at most 40 at slow (stretch 15) | 15.8 | 17.3 | 14.1 | 13.0 |
 | err192_lsb | stretch, at most 1 | 1.46 | 1.48 | 1.59 | 1.38 |
-| model code at +0.5 Vref (estimate) | | 1025 (1024.61) | 1024 (1024.46) | 1025 (1024.79) | 1025 (1024.52) |
-| transistor code at +0.5 Vref (convert, CI run of the crossings section) | | 1024 | 1024 | 1025 | 1024 |
 
 The characterised parameters behind them:
 

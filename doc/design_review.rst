@@ -363,7 +363,8 @@ BENCH`` at the stated corner. Rows marked *open* stand in ``signoff/pending`` as
      - moderate
      - Both integrators' common-mode loops start from an initial condition at their settled
        level, which costs less than a 30 us reset (1,110 s against 2,141 s for the 20
-       samples), and the bench prints the start common mode.
+       samples, the two measured the same way outside CI; 1,486 s in the CI run of 9a796ab
+       on a fully loaded machine), and the bench prints the start common mode.
      - offset_start_cm row (within 10 mV, 20 samples).
    * - M7
      - A clean-clone CI run on a loaded machine (load about 14 on 8 cores) ran convert past

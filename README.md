@@ -90,7 +90,8 @@ because six of the eight cells are schematics; its note names the six, and ota1 
 are simulated extracted. At +0.5 Vref the transistor code is 1024 at every corner, and the
 alternate bench reads -1229 and then 1229 for -0.6 and +0.6 Vref (ideal -1228.8 and 1228.8).
 The offset bench's start common mode has the thinnest margin of any row (-9.81 mV against
-10 mV, seed 1); it is the CMFB's own mismatch offset, which a 30 us reset leaves the same.
+10 mV, seed 1); it is the CMFB's own mismatch offset, not an unsettled start: with a 30 us reset, on the
+earlier drawing and outside CI, the same seed read -8.9 mV.
 
 One stretch row is missed and stands in `signoff/pending`: the noise is 17.5 uV at slow
 against 15 (kT/C of Cs1 alone is 10.0 uV by hand, OTA1's white and flicker noise add the
